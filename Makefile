@@ -1,0 +1,47 @@
+# bierot: build, simulate and test. Every target runs from this folder.
+#   make            build everything that is built from source (build/seq.spice)
+#   make sim        the main job: the whole filter at the typical corner, printing its figures
+#   make test       the project's own tests (post scripts, netlister), then a build
+#   make signoff    the sign-off, whole (minutes); its last line is the verdict
+#   make blocks     each block's bench once at tt (design aids)
+#   make dr1        the transconductor's output current against input and v(n1), at tt
+#   make crossings  each block's shortest bench at the specification's crossings
+# model, layout, flow and plots are later parts of the plan: they say so and fail.
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/bierot.toml
+PYTHON  ?= python3
+
+.PHONY: all seq sim test signoff blocks dr1 crossings model layout flow plots clean
+
+all: seq
+
+seq: build/seq.spice
+
+build/seq.spice: rtl/seq.sv rtl/synth.tcl rtl/netlist_spice.py rtl/build.sh
+	bash rtl/build.sh
+
+sim: build/seq.spice
+	$(SIGNOFF) sim $(CONFIG) function step tone30 --corner tt
+
+test: build/seq.spice
+	$(PYTHON) -m pytest -q tests
+
+signoff: build/seq.spice
+	$(SIGNOFF) run $(CONFIG)
+
+blocks: build/seq.spice
+	for b in bias_dc gm_dr1 gm_cmfb tg_ron follower_dc phases_tran seq_tran; do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+dr1: build/seq.spice
+	$(SIGNOFF) sim $(CONFIG) gm_dr1 --corner tt
+
+crossings: build/seq.spice
+	$(SIGNOFF) sim $(CONFIG) tg_ron follower_dc phases_tran bias_dc gm_dr1 --corner slow_cold,fast_hot --at vdd=1.08
+
+model layout flow plots:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,61 @@
+* cmfb: phase margin of the transconductor's common-mode feedback loop, on
+* the whole filter. The filter is wired here as circuits/bierot.spice wires
+* it, except that the CMFB amplifier's output (cmo) reaches the trim pair's
+* gates (cmi) through a large inductor, and the loop is driven through a large
+* capacitor: T = -v(cmo)/v(cmi).
+* rst_n is held low through .op and .ac (design review DR7), so the sequencer
+* sits in its reset state with exactly one phase closed: a unique operating
+* point. The deck stops with an error unless exactly one p is high.
+.include ../circuits/bierot.spice
+VVDD vdd 0 {vdd}
+VRST rst_s 0 0
+RRST rst_s rst_n 1k
+VPD pd_s 0 0
+RPD pd_s pd 1k
+VCLK clk_s 0 0
+RCLK clk_s clk 50
+IREF vdd iref 10u
+VINP ip 0 0.2
+VINN in 0 0.2
+RINP ip inp 100
+RINN in inn 100
+XBIAS vdd 0 iref pd ib_gm ib_fol vcm_ref bierot_bias
+XGM vdd 0 inp inn ib_gm vcm_ref n1p n1n cmo cmi bierot_gm
+XSEQ vdd 0 clk rst_n pd s0 s1 s2 s3 s4 s5 en seq
+XPH vdd 0 s0 s1 s2 s3 s4 s5 en p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 bierot_phases
+XCORE vdd 0 p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n1p n1n n3p n3n bierot_core
+XFOL vdd 0 n3p n3n ib_fol outp outn bierot_follower
+* the sampler's capacitors, tracking (its switches held closed)
+XSNP outp vdd sp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPP outp 0 sp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCSP sp 0 cap_cmim w=25.8u l=25.8u
+XSNN outn vdd sn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPN outn 0 sn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCSN sn 0 cap_cmim w=25.8u l=25.8u
+* the loop, broken for AC only
+LBRK cmo cmi 1g
+CINJ inj cmi 1
+VAC inj 0 dc 0 ac 1
+.control
+set num_threads=1
+op
+let vh = v(vdd)/2
+let closed = (v(p0) gt vh) + (v(p1) gt vh) + (v(p2) gt vh) + (v(p3) gt vh) + (v(p4) gt vh) + (v(p5) gt vh)
+echo "phases_closed = $&closed"
+if closed ne 1
+  echo "Error: the operating point has $&closed phases closed, not exactly one"
+else
+  ac dec 40 1k 1g
+  let t = -v(cmo)/v(cmi)
+  let tmag = mag(t)
+  let tph = 180/pi*cph(t)
+  meas ac dc_gain_db find vdb(t) at=1k
+  meas ac fu when tmag=1 fall=1
+  meas ac ph_fu find tph at=fu
+  let pm_deg = 180 + ph_fu
+  let fu_mhz = fu/1e6
+  echo "pm_deg = $&pm_deg"
+  echo "fu_mhz = $&fu_mhz"
+end
+.endc
+.end

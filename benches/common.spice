@@ -1,0 +1,28 @@
+* Bench harness shared by the filter's decks (.included after the input sources).
+* Supply ramped from 0 to {vdd} in 100 ns with rst_n low; rst_n released at
+* 153 ns, between clock edges; pd low. The 160 MHz clock comes through 50 ohm
+* with 100 ps edges; rst_n and pd through 1 kOhm. iref: 10 uA drawn from the
+* supply, so the supply current holds it. The outputs drive the ADC's sampler:
+* a transmission gate and a 1 pF cmim per side, tracking half of each 40 MHz
+* period. The deck's own sources drive ip and in (0.2 V common mode), which
+* reach the IP through 100 ohm per side.
+VVDD vdd 0 PWL(0 0 100n {vdd})
+VRST rst_s 0 PWL(0 0 153n 0 153.1n {vdd})
+RRST rst_s rst_n 1k
+VPD pd_s 0 0
+RPD pd_s pd 1k
+VCLK clk_s 0 PULSE(0 {vdd} 0 100p 100p 3.025n 6.25n)
+RCLK clk_s clk 50
+IREF vdd iref 10u
+RINP ip inp 100
+RINN in inn 100
+XDUT vdd 0 inp inn clk rst_n pd iref outp outn bierot
+* the ADC's sampler, one per side: tracks for 12.5 ns of each 25 ns
+VTRK trk 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
+VTRKB trkb 0 PULSE({vdd} 0 1n 100p 100p 12.4n 25n)
+XSNP outp trk sp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPP outp trkb sp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCSP sp 0 cap_cmim w=25.8u l=25.8u
+XSNN outn trk sn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPN outn trkb sn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCSN sn 0 cap_cmim w=25.8u l=25.8u

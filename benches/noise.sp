@@ -1,0 +1,32 @@
+* noise: input-referred noise, 10 kHz to 5 MHz, from .noise: an estimate,
+* since the filter is clocked and ngspice has no periodic noise analysis. The
+* switches are held (rst_n low, one phase closed), so the estimate is taken at
+* n1, the transconductor's output, referred to the input pins: it holds the
+* transconductor's and the bias's noise, and leaves out the switches' kT/C
+* noise and the follower's (divided by the filter's gain of 2). No KLU.
+.include ../circuits/bierot.spice
+VVDD vdd 0 {vdd}
+VRST rst_s 0 0
+RRST rst_s rst_n 1k
+VPD pd_s 0 0
+RPD pd_s pd 1k
+VCLK clk_s 0 0
+RCLK clk_s clk 50
+IREF vdd iref 10u
+VCM cm 0 0.2
+VID id 0 dc 0 ac 1
+EP ip cm id 0 0.5
+EN in cm id 0 -0.5
+RINP ip inp 100
+RINN in inn 100
+XDUT vdd 0 inp inn clk rst_n pd iref outp outn bierot
+COP outp 0 1p
+CON outn 0 1p
+.control
+set num_threads=1
+noise v(xdut.n1p, xdut.n1n) vid dec 20 10k 5meg 1
+setplot noise2
+let vn_in_uvrms = inoise_total*1e6
+echo "vn_in_uvrms = $&vn_in_uvrms"
+.endc
+.end

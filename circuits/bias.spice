@@ -1,0 +1,110 @@
+* bierot_bias: current-mirror bias cell and the filter nodes' common-mode reference.
+*
+* iref    10 uA reference current flowing INTO this pin (from a source on vdd); taken by
+*         a cascoded NMOS reference and mirrored. No self-biasing, so no start-up state.
+* ib_gm   NMOS mirror output, sinks 10 uA out of the gm block's PMOS diode.
+* ib_fol  NMOS mirror output, sinks 10 uA out of the follower's PMOS diode (~vdd-0.5 V).
+* vcm_ref n-node common-mode reference, rising with temperature (design review DR1):
+*         0.12 V + 7 kT/q, about 0.26 / 0.30 / 0.34 V at -40 / 27 / 85 C. It drives one gate.
+*         vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2): a constant part from a mirrored current
+*         in rppd (V0) and two stacked weak-inversion source-follower stages whose
+*         follower runs at 1/16 of its diode's current density. Simulated at tt/1.2 V,
+*         ss/wcs and ff/bcs at 1.08 V and 1.32 V: 0.250-0.274 V at -40 C, 0.290-0.316 V at
+*         27 C, 0.330-0.353 V at 85 C.
+* pd      high: every branch off, all outputs at zero current; the reference current is
+*         then dumped to vss through MSWR, and vcm_ref is pulled to vss.
+* Current in operation: iref 10 + ib_gm 10 + ib_fol 10 + 4 (reference chain) = 34 uA.
+*
+* NMOS mirror unit: w=1u l=4u, one finger, 0.5 uA (IC about 2.4, 4 um^2 a finger for
+* matching); cascode unit w=1u l=1u. PMOS unit: w=2u l=4u, 1 uA.
+
+.subckt bierot_bias vdd vss iref pd ib_gm ib_fol vcm_ref
+
+* ---- power-down --------------------------------------------------------------
+* inverter for pd: minimum-size, draws only leakage when static
+XMIP pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pd pulls the cascode gate line (iref) to vss: 10 uA through ~2 kOhm leaves < 25 mV, so
+* every cascode is off and nb follows iref through RC (no current); the reference
+* current is dumped here
+XMSWR iref pd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* pdb low pulls the PMOS gate line to vdd, so the PMOS sources cannot float on
+XMSWP pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* header of the two PTAT followers: off in pd (at Vgs=0 their w/l=96 still leaks ~0.1 uA
+* at 27 C, far more when hot); in operation ~2 mV drop at 1 uA
+XMSWD fd pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pd pulls both PTAT stages' gates and vcm_ref to vss, so the followers are off
+XMSW1 g1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSW2 g2 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSWV vcm_ref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- NMOS cascode mirror of iref -----------------------------------------------
+* The kit's lv NMOS at l=4u still gains ~25 %/V of drain voltage, and the outputs sit
+* ~0.4 V above a plain diode; so every output is cascoded, and the reference's main
+* device sees the same drain voltage as the outputs' (resistor-biased wide-swing form):
+* cascode gates at iref = nb + 10 uA * RC, main gates at nb.
+* RC: 14 kOhm rppd, sets the main devices' Vds = Vgs(main) + 140 mV - Vgs(cascode), ~0.17 V,
+* near the uncascoded PTAT sinks' drains (V1, vcm_ref)
+XRC iref nb vss rppd w=0.5u l=26.8u
+* reference cascode, 10 uA: 10 units of w/l=1 (IC ~0.6, low Vgs leaves output headroom)
+XMC0 nb iref x0 vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* reference main device: 20 units of w=1u l=4u = 10 uA (l=4u and 80 um^2 for matching)
+XMN0 x0 nb vss vss sg13_lv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
+* gm block reference: 20 units = 10 uA (1:1), cascoded; lowest output ~0.3 V
+XMNG xg nb vss vss sg13_lv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
+XMCG ib_gm iref xg vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* follower reference: 20 units = exactly 10 uA (1:1), cascoded; the follower mirrors it 1:4
+XMNF xf nb vss vss sg13_lv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
+XMCF ib_fol iref xf vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* feed of the PMOS reference diode: 2 units = 1 uA, cascoded
+XMNP xp nb vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMCP pg iref xp vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- PMOS mirror (gate line pg) -------------------------------------------------
+* PMOS reference diode, 1 uA (one unit)
+XMP0 pg pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stage-1 diode current, 1 uA; also the current in R0
+XMP1 g1 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stage-2 diode current, 1 uA
+XMP2 g2 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- vcm_ref: constant part plus two PTAT stages -----------------------------
+* R0: V0 = 1 uA * 117 kOhm = 0.117 V, rppd so that it follows the other rppd (+-10%)
+XR0 v0 vss vss rppd w=0.5u l=224u
+* stage 1 diode: 1 uA in w/l=12 (2 fingers of 12 um), weak inversion (IC about 0.1)
+XMD1 g1 g1 v0 vss sg13_lv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+* stage 1 follower: 0.5 uA in w/l=96 (16 of the same fingers): density 1/16 of the diode,
+* so V1 - V0 = UT*ln(16) plus what the follower's drain (at vdd) adds through DIBL: ~90 mV
+* at 27 C; l=2u keeps that part small
+XMF1 fd g1 v1 vss sg13_lv_nmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u
+* V1 sink: follower 1 (0.5 uA) plus stage-2 diode (1 uA) = 3 units; not cascoded (V1 ~0.2 V,
+* close to the main devices' own ~0.17 V drain)
+XMS1 v1 nb vss vss sg13_lv_nmos w=3u l=4u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+* stage 2: same pair, stacked on V1
+XMD2 g2 g2 v1 vss sg13_lv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMF2 fd g2 vcm_ref vss sg13_lv_nmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u
+* vcm_ref sink: 0.5 uA, one unit
+XMS2 vcm_ref nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vcm_ref decoupling: the follower's ~50 kOhm output against 0.5 pF, pole ~6 MHz,
+* holds the reference against the CMFB amplifier's gate kick; bottom plate on vss
+XCV vcm_ref vss cap_cmim w=18.3u l=18.3u
+
+* ---- estimated wire loads ---------------------------------------------------
+XCW1 iref vss cparasitic c=3f
+XCW2 pd vss cparasitic c=2f
+XCW3 pdb vss cparasitic c=2f
+XCW4 pg vss cparasitic c=2f
+XCW5 g1 vss cparasitic c=2f
+XCW6 g2 vss cparasitic c=2f
+XCW7 v0 vss cparasitic c=2f
+XCW8 v1 vss cparasitic c=2f
+XCW9 vcm_ref vss cparasitic c=3f
+XCW10 ib_gm vss cparasitic c=3f
+XCW11 ib_fol vss cparasitic c=3f
+XCW12 nb vss cparasitic c=3f
+XCW13 x0 vss cparasitic c=2f
+XCW14 xg vss cparasitic c=2f
+XCW15 xf vss cparasitic c=2f
+XCW16 xp vss cparasitic c=2f
+XCW17 fd vss cparasitic c=2f
+.ends bierot_bias
