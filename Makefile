@@ -1,7 +1,8 @@
 # bierot: build, simulate and test. Every target runs from this folder.
 #   make            build everything that is built from source (build/seq.spice)
+#   make deps       the Python packages the project imports (requirements.txt)
 #   make sim        the main job: the whole filter at the typical corner, printing its figures
-#   make test       the project's own tests (post scripts, netlister), then a build
+#   make test       the project's own tests (post scripts, netlister)
 #   make signoff    the sign-off, whole (minutes); its last line is the verdict
 #   make blocks     each block's bench once at tt (design aids)
 #   make dr1        the transconductor's output current against input and v(n1), at tt
@@ -12,22 +13,25 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/bierot.toml
 PYTHON  ?= python3
 
-.PHONY: all seq sim test signoff blocks dr1 crossings model layout flow plots clean
+.PHONY: all deps seq sim test signoff blocks dr1 crossings model layout flow plots clean
 
 all: seq
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 seq: build/seq.spice
 
 build/seq.spice: rtl/seq.sv rtl/synth.tcl rtl/netlist_spice.py rtl/build.sh
 	bash rtl/build.sh
 
-sim: build/seq.spice
-	$(SIGNOFF) sim $(CONFIG) function step tone30 --corner tt
+sim: deps build/seq.spice
+	$(SIGNOFF) sim $(CONFIG) function step tone30 cmfb --corner tt --samples 0
 
-test: build/seq.spice
+test: deps build/seq.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/seq.spice
+signoff: deps build/seq.spice
 	$(SIGNOFF) run $(CONFIG)
 
 blocks: build/seq.spice

@@ -22,6 +22,11 @@ RINN in inn 100
 XDUT vdd 0 inp inn clk rst_n pd iref outp outn bierot
 COP outp 0 1p
 CON outn 0 1p
+* a start for the operating point's search, the reset state (s0 and p0 high, the
+* rest low): at ss, -40 C the search fails from the default start
+.nodeset v(xdut.s0)={vdd} v(xdut.s1)=0 v(xdut.s2)=0 v(xdut.s3)=0 v(xdut.s4)=0 v(xdut.s5)=0
+.nodeset v(xdut.p0)={vdd} v(xdut.p1)=0 v(xdut.p2)=0 v(xdut.p3)=0 v(xdut.p4)=0 v(xdut.p5)=0
+.nodeset v(xdut.pb0)=0 v(xdut.pb1)={vdd} v(xdut.pb2)={vdd} v(xdut.pb3)={vdd} v(xdut.pb4)={vdd} v(xdut.pb5)={vdd}
 .control
 set num_threads=1
 noise v(xdut.n1p, xdut.n1n) vid dec 20 10k 5meg 1

@@ -11,7 +11,8 @@
 *
 * Values: fr = 160 MHz, Cr = 200 fF, Req = 1/(fr Cr) = 31.25 kOhm. The design
 * point (architecture, frequency plan) is C1 = 2.35 pF, C2 = 0.55 pF,
-* C3 = 0.45 pF, Cr = 200 fF, each counted with what rides on its node; the
+* C3 = 0.45 pF, Cr = 200 fF, each counted with what rides on its node (C1 here
+* 2.7 pF, for the loss on n1: see C1 below); the
 * drawn values below are those less the estimated parasitics (design review
 * DR3: re-centre by ratio, never by scaling all capacitors together):
 *   on each rotating capacitor: 6 switch junctions (about 2.5 fF each on the
@@ -82,9 +83,12 @@ XCR3 r3 vss cap_cmim w=10.9u l=10.9u
 XCR4 r4 vss cap_cmim w=10.9u l=10.9u
 XCR5 r5 vss cap_cmim w=10.9u l=10.9u
 * history capacitors, positive side then negative side
-* C1: 2.35 pF less ~0.35 pF on n1 (gm drains and sense, switches, wiring)
-XC1P n1p vss cap_cmim w=36.5u l=36.5u
-XC1N n1n vss cap_cmim w=36.5u l=36.5u
+* C1: 2.7 pF less ~0.35 pF on n1 (gm drains and sense, switches, wiring). Above the
+* design point's 2.35 pF: the transconductor's output conductance (~27 uS a side,
+* 0.85/Req) loads n1 and widens the first pole; with 2.35 pF the step bench gave
+* 5.45 MHz at tt, with this 5.03 MHz (notes/core-c1-recentre.md)
+XC1P n1p vss cap_cmim w=39.6u l=39.6u
+XC1N n1n vss cap_cmim w=39.6u l=39.6u
 * C2: 0.55 pF less ~20 fF (switches, wiring)
 XC2P n2p vss cap_cmim w=18.7u l=18.7u
 XC2N n2n vss cap_cmim w=18.7u l=18.7u

@@ -3,8 +3,8 @@ gm_cmfb: phase margin of the transconductor's common-mode feedback loop
 * operating point is the closed loop's), a large capacitor injects the AC test signal
 * into cmi. Loop gain T = -v(cmo)/v(cmi) (positive at DC: cmi up pulls n1 down, so cm
 * and cmo come down). n1p/n1n loaded as in the filter (2.5 pF each to vss, 31.25 kOhm
-* across), inputs held at 0.2 V through 100 ohm. Both of the loop's paths (the trim
-* pair, and the sinks through RF) lie behind cmi, so T is the whole loop.
+* across), inputs held at 0.2 V through 100 ohm. The loop's only path is the trim
+* pair behind cmi (the fixed sinks' share is outside it), so T is the whole loop.
 * Prints:
 *  t_dc_db  loop gain at 10 Hz
 *  fu_mhz   unity-gain frequency

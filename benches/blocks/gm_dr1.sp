@@ -16,7 +16,8 @@ gm_dr1: transconductor current against input and node voltage (design review DR1
 *  sink_vds_min_ut the sinks' lowest drain voltage (n1 CM - 0.12 V) in units of kT/q
 *  gain_db, hd3_dbc  closed-loop 1 MHz, 200 mVppd tone, DFT over the second microsecond
 *  hd3_est_dbc     HD3 from the held copy driven along the closed loop's own trajectory
-*                  (vid = 0.1 sin, vd = -gain * vid), by a DFT of its output current
+*                  (vid = 0.1 sin, vd = gain * vid, gain signed as measured), by a DFT
+*                  of its output current
 *  idd_gm_ua       the gm block's supply current (ib included)
 
 .include circuits/bias.spice
@@ -55,9 +56,9 @@ Vcmi cmi2 0 0.35
 Vth th 0 0
 Vgain gn 0 2
 Vtraj traj 0 0
-* traj=0: grid (vid, vd from their sources); traj=1: vid = amp sin(th), vd = -gain vid
+* traj=0: grid (vid, vd from their sources); traj=1: vid = amp sin(th), vd = gain vid
 Bvi vi 0 v = (1-v(traj))*v(vid) + v(traj)*{amp}*sin(v(th))
-Bvo vo 0 v = (1-v(traj))*v(vd) - v(traj)*v(gn)*{amp}*sin(v(th))
+Bvo vo 0 v = (1-v(traj))*v(vd) + v(traj)*v(gn)*{amp}*sin(v(th))
 Bip sp2 0 v = 0.2 + v(vi)/2
 Bin sn2 0 v = 0.2 - v(vi)/2
 Rsp2 sp2 inp2 100
@@ -101,7 +102,8 @@ let h1 = sqrt(a1^2+b1^2)
 let h3 = sqrt(a3^2+b3^2)
 let gain_db = 20*log10(h1/const.amp)
 let hd3_dbc = 20*log10(h3/h1)
-let gainx = h1/const.amp
+* signed: the in-phase part's sign is the block's (n1p rises with inp)
+let gainx = a1/abs(a1)*h1/const.amp
 set gainv = "$&gainx"
 print gain_db hd3_dbc
 

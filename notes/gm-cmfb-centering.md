@@ -14,9 +14,18 @@ A second version (sink reference current mirrored from cmi through an NMOS,
 a PMOS diode and back) centred tt but put fast_hot 27 mV low and slow_cold
 18 mV high: its extra NMOS mirror ran at 0.7 V against 0.18 V.
 
-Fix: the sinks mirror the amplifier's output diode MCL2 directly (10:1, the
-trim pair 1:1), their gates reached from cmi through a 500 kOhm rhigh (slow
-path); the sizes are set so that the amplifier balances at tt. gm_dr1 after
-the change: n1 CM -1.7 mV from vcm_ref at tt, +6 mV at slow_cold, -14 mV at
-fast_hot (the diode MCL2 sits at only 84 mV there, below 3 kT/q): still open,
-see the report.
+First fix: the sinks mirrored the amplifier's output diode MCL2 directly (10:1,
+the trim pair 1:1), their gates reached from cmi through a 500 kOhm rhigh (slow
+path). It centred the block benches but failed in the whole filter: see
+notes/gm-cmfb-slow-path.md.
+
+Fix now (circuits/gm.spice): 70 % of each side's current is a fixed mirror
+(PMOS copy of ib into the diode MSD, sinks 1.8 x MSD, fingers chosen at tt
+with the sinks at the n nodes' 0.30 V), and the trim pair carries the other
+30 % at balance, 1.8 x MCL2, so the loop can move it over 0..60 % of a tail:
+wide enough for mirror errors of this size at every corner. Run
+`signoff sim signoff/bierot.toml gm_cmfb --corner tt --samples 0`
+(schematic): n1 CM 0.3035 V against vcm_ref 0.3033 V, loop gain 12.2 dB at
+DC, unity gain 3.8 MHz, phase margin 90 degrees. The loop's DC gain is low
+(the sinks' output conductance loads the CM node as well); the corners'
+residual CM error is what the corner runs will show.

@@ -10,6 +10,8 @@ dependence (DIBL; about 18 uS each at 27.5 uA, l=2u); the trim device, the
 pair and the sense resistors add the rest. Longer sinks barely help (l=3u:
 -15 %), and a cascode has no room below the 7 kT/q lowest excursion.
 
-Fix: not made in the block. The block keeps Gm = 64 uS as specified; what
-loads n1 is printed (gout_us) for the filter's plan: either Gm raised to
-about 2/(Req || 1/gout) or the loss counted in the n1 node's design.
+Fix: Gm raised to about 2/(Req || 1/gout): degeneration RS 11.2 -> 6.4 kOhm
+(circuits/gm.spice). Run `signoff sim signoff/bierot.toml gm_dr1 --corner tt
+--samples 0` (schematic): Gm 98.8 uS, gout 26.8 uS, closed-loop gain 6.5 dB,
+HD3 -54.7 dBc at 200 mVppd, 1 MHz. The loss still ties the passband gain to
+the sinks' output conductance, which is printed for the filter's plan.

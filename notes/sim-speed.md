@@ -13,3 +13,12 @@ Fix: `reltol=1e-3` (signoff/bierot.toml, [spice] options): 150 s for the same
 run, with the same figures from benches/step_post.py to four digits
 (f-3dB 5.039 MHz, peaking 0.176 dB, DC gain 5.779 dB in both). A largest step
 of 0.5 ns instead of 0.25 ns saved a further 4% only, so the decks keep 0.25 ns.
+
+Reverted at the cold corners: with reltol = 1e-3 the first whole sign-off
+run lost step, tone30 and function at slow_cold and cold_fast_passives to
+"timestep too small" in the sequencer's flip-flops (benches/blocks/seq_tran.sp
+alone stopped the same way at 0.24 us at slow_cold). With
+`method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5` seq_tran passed at
+slow_cold and step at cold_fast_passives gave 5.18 MHz; offset sample 26
+gave -1.04131 mV against -1.04132 mV at 1e-3. The whole run takes about twice
+as long; it stays within the 2.5 us a deck may simulate.
