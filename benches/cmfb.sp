@@ -5,7 +5,8 @@
 * capacitor: T = -v(cmo)/v(cmi).
 * rst_n is held low through .op and .ac (design review DR7), so the sequencer
 * sits in its reset state with exactly one phase closed: a unique operating
-* point. The deck stops with an error unless exactly one p is high.
+* point. The deck stops with an error unless exactly one p is high, and unless
+* the operating point closes the loop at DC (cmo = cmi within 1 mV).
 .include ../circuits/bierot.spice
 VVDD vdd 0 {vdd}
 VRST rst_s 0 0
@@ -44,12 +45,22 @@ CINJ inj cmi 1
 VAC inj 0 dc 0 ac 1
 .control
 set num_threads=1
+* the operating point at reltol 1e-3: at the sign-off's 1e-4 (set for the
+* flip-flops' transients) its search fails at every corner but one, and the
+* small-signal analyses that follow need no tighter tolerance
+option reltol=1e-3
 op
 let vh = v(vdd)/2
 let closed = (v(p0) gt vh) + (v(p1) gt vh) + (v(p2) gt vh) + (v(p3) gt vh) + (v(p4) gt vh) + (v(p5) gt vh)
 echo "phases_closed = $&closed"
+* a DC solution closes the loop through LBRK (cmo = cmi); a point left by a
+* failed search's transient fallback need not, and is refused
+let loop_dc_mv = 1e3*abs(v(cmo) - v(cmi))
+echo "loop_dc_mv = $&loop_dc_mv"
 if closed ne 1
   echo "Error: the operating point has $&closed phases closed, not exactly one"
+else if loop_dc_mv gt 1
+  echo "Error: cmo and cmi differ by $&loop_dc_mv mV at the operating point: no DC solution"
 else
   ac dec 40 1k 1g
   let t = -v(cmo)/v(cmi)

@@ -29,9 +29,23 @@ CON outn 0 1p
 .nodeset v(xdut.pb0)=0 v(xdut.pb1)={vdd} v(xdut.pb2)={vdd} v(xdut.pb3)={vdd} v(xdut.pb4)={vdd} v(xdut.pb5)={vdd}
 .control
 set num_threads=1
-noise v(xdut.n1p, xdut.n1n) vid dec 20 10k 5meg 1
-setplot noise2
-let vn_in_uvrms = inoise_total*1e6
-echo "vn_in_uvrms = $&vn_in_uvrms"
+* the operating point at reltol 1e-3: at the sign-off's 1e-4 (set for the
+* flip-flops' transients) its search fails at every corner but one, and the
+* small-signal analyses that follow need no tighter tolerance
+option reltol=1e-3
+* the operating point first: a DC solution holds the n1 common mode on vcm_ref
+* through the CMFB; a point left by a failed search's transient fallback need
+* not, and is refused
+op
+let n1_cm_err_mv = 1e3*abs((v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vcm_ref))
+echo "n1_cm_err_mv = $&n1_cm_err_mv"
+if n1_cm_err_mv gt 50
+  echo "Error: the n1 common mode is $&n1_cm_err_mv mV off vcm_ref at the operating point"
+else
+  noise v(xdut.n1p, xdut.n1n) vid dec 20 10k 5meg 1
+  setplot noise2
+  let vn_in_uvrms = inoise_total*1e6
+  echo "vn_in_uvrms = $&vn_in_uvrms"
+end
 .endc
 .end
