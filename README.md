@@ -38,7 +38,44 @@ kit's standard cells and netlisted to build/seq.spice at build time.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of commit
+c062ece, whose `signoff run signoff/bierot.toml` (its spec check took 2866 s
+of wall clock on 8 cores) wrote spec/table.md, copied here. All figures are from the schematic: the blocks' SPICE netlists
+with junction areas and estimated wire loads, the sequencer as the kit's
+standard cells, nothing drawn or extracted. "Where" is the corner of the worst
+figure; cold_fast_passives is the project's fourth corner. A row that reads
+"not measured" has no bench yet and stands in signoff/pending; the verdict of
+that run was SIGNOFF OPEN, which is not a sign-off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 5.019 | MHz | slow_cold | 5.019 | 5.1801 | met on the schematic | CI sign-off run, schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 40.416 | dB | cold_fast_passives | 40.416 | 42.835 | met on the schematic | CI sign-off run, schematic |
+| passband peaking, from the step response | at most 0.5 | 0.00046149 | dB | tt | 0 | 0.00046149 | met on the schematic | CI sign-off run, schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.0010582 | dB | tt sample 9 | 0 | 0.0010582 | met on the schematic | CI sign-off run, schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 1.0555 | mV | tt, sigma of 30 samples | 1.0555 | 1.0555 | met on the schematic | CI sign-off run, schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 |  | dBc |  |  |  | not measured | CI sign-off run, schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.32187 | mW | tt | 0.32187 | 0.32187 | met on the schematic | CI sign-off run, schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 |  | % |  |  |  | not measured | CI sign-off run, schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 |  | dBc |  |  |  | not measured (stretch) | CI sign-off run, schematic |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 71.593 | uV rms | tt | 59.974 | 71.987 | measured on the schematic (stretch) | CI sign-off run, schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 6.6083 | dB | tt | 6.6083 | 6.6083 | met on the schematic | CI sign-off run, schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.9616 | dB | cold_fast_passives | 5.6917 | 7.9616 | met on the schematic | CI sign-off run, schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 73.33 | deg | fast_hot | 73.33 | 82.889 | met on the schematic | CI sign-off run, schematic |
+| self-checking RTL bench of the sequencer against its model: failed checks | at most 0 |  |  |  |  |  | not measured | CI sign-off run, schematic |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | CI sign-off run, schematic |
+| worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | CI sign-off run, schematic |
+| worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | CI sign-off run, schematic |
+| routing and DRC violations left by the stock flow on the sequencer | at most 0 |  |  |  |  |  | not measured | CI sign-off run, schematic |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 6.5598 | kT/q | fast_hot | 6.5598 | 8.1007 | missed on the schematic | CI sign-off run, schematic |
+| follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.2098 | V | slow_cold | 0.2098 | 0.61485 | met on the schematic | CI sign-off run, schematic |
+
+The specification's HD3 rows are the model's, which is not built. The
+function bench prints the transistors' HD3 beside them (1 MHz, 200 mVppd,
+same run, schematic): -53.4 dBc at tt, -54.4 at slow_cold, -45.1 at fast_hot,
+-51.6 at cold_fast_passives. fast_hot misses -50: there the n1 common mode
+sits 15 mV under its reference and the PMOS pair nears triode at the top of
+the swing (notes/gm-dr1-record.md).
 
 ## Two commands
 
