@@ -33,13 +33,13 @@ XCSP sp 0 cap_cmim w=25.8u l=25.8u
 XSNN outn vdd sn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSPN outn 0 sn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCSN sn 0 cap_cmim w=25.8u l=25.8u
-* the loop, broken for AC only
 * a start for the operating point's search, the reset state (s0 and p0 high, the
 * rest low): at ss, -40 C the search fails from the default start; the
 * assertion below still checks the state that it finds
 .nodeset v(s0)={vdd} v(s1)=0 v(s2)=0 v(s3)=0 v(s4)=0 v(s5)=0 v(en)={vdd}
 .nodeset v(p0)={vdd} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0
 .nodeset v(pb0)=0 v(pb1)={vdd} v(pb2)={vdd} v(pb3)={vdd} v(pb4)={vdd} v(pb5)={vdd}
+* the loop, broken for AC only
 LBRK cmo cmi 1g
 CINJ inj cmi 1
 VAC inj 0 dc 0 ac 1

@@ -11,8 +11,9 @@
 * cmi       gates of the CMFB trim pair; the top ties cmo and cmi, a bench may break it
 *
 * Gm: a differential input vid moves each side's drain current by Gm*vid,
-* Gm = 1/(n*RS + 2/gm_pair) ~ 91 uS at tt (n ~1.25, the pair's slope factor: its bulk is
-* on vdd); n*RS (rppd) is about 70 % of 1/Gm, so Gm follows rppd.
+* Gm = 1/(n*RS + 2/gm_pair), 98.8 uS at tt in benches/blocks/gm_dr1.sp (n ~1.25, the
+* pair's slope factor: its bulk is on vdd); n*RS (rppd) is about 80 % of 1/Gm, so Gm
+* follows rppd.
 * Current: ib 10 + tails 2 x 30 + sink reference 10 + CMFB tail 20 = 100 uA.
 *
 * PMOS mirror unit: w=4.8u l=2u, 2.5 uA (IC about 4: Vdsat ~0.12 V, so a tail still has
@@ -43,19 +44,20 @@ XMTN sn ib vdd vdd sg13_lv_pmos w=57.6u l=2u ng=12 as=12.38p ad=10.94p ps=72.36u
 * each side drains into the opposite n1 node: inp up takes current from n1n, so n1p
 * rises with inp (the core and follower keep the sign: outp rises with inp)
 * w/l=400 at 30 uA: IC ~0.3, near weak inversion for the largest gm/I (2/gm ~3 kOhm
-* against n*RS ~12 kOhm), bulk on vdd: the body effect raises Vsg so the drains may reach 0.46 V
+* against n*RS ~8 kOhm), bulk on vdd: the body effect raises Vsg so the drains may reach 0.46 V
 * at ff/85 C/1.08 V with the gate at 0.25 V; 100 um^2 for ~0.3 mV offset
 XMIP n1n inpf sp vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 XMIN n1p innf sn vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-* degeneration between the sources, 6.4 kOhm rppd (Gm ~91 uS: the sinks' output
-* conductance, ~25 uS a side, takes part of Gm*Req's gain); Gm follows rppd (+-10 %)
+* degeneration between the sources, 6.4 kOhm rppd (Gm ~99 uS, not 64: the block's output
+* conductance, ~27 uS a side, takes part of Gm*Req's gain); Gm follows rppd (+-10 %)
 XRS sp sn vss rppd w=1u l=24.9u
 
 * ---- sinks: fixed share ----------------------------------------------------------
 * Half of each side's current is a fixed mirror, not in the CMFB loop, so the n nodes'
 * common mode starts at once after a supply ramp (no slow path through a large gate).
-* Its ratio to the tails moves by up to +-25 % over the corners (the sinks' drain sits
-* at the n nodes' level, MSD's at its own Vgs, 0.1-0.26 V), which the trim pair takes up.
+* Its share of a tail moves from 41 % to 50 % over the four corners (the sinks' drain
+* sits at the n nodes' level, MSD's at its own Vgs, 0.1-0.26 V; benches/blocks/gm_cmfb.sp
+* operating points), which the trim pair takes up.
 * reference: 4 PMOS units = 10 uA into the diode MSD (the sinks' own finger, 1 uA each)
 XMRF sref ib vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 XMSD sref sref vss vss sg13_lv_nmos w=110u l=2u ng=10 as=24.2p ad=20.9p ps=136.4u pd=113.8u
@@ -68,13 +70,13 @@ XMSN n1n sref vss vss sg13_lv_nmos w=132u l=2u ng=12 as=28.38p ad=25.08p ps=159.
 
 * ---- sinks: CMFB trim pair ----------------------------------------------------------
 * 1.5 x the amplifier's output diode MCL2: ~16 uA each at balance (half a tail); the
-* loop moves it over 0..30 uA, so it takes up the fixed share's +-25 % at every corner;
+* loop moves it over 0..30 uA; it carries 15.6-17.5 uA over the four corners;
 * 200 um^2 each, the same 6.6 um / 2 um fingers as MCL2
 XMRP n1p cmi vss vss sg13_lv_nmos w=99u l=2u ng=15 as=19.8p ad=19.8p ps=111.6u pd=111.6u
 XMRN n1n cmi vss vss sg13_lv_nmos w=99u l=2u ng=15 as=19.8p ad=19.8p ps=111.6u pd=111.6u
 
 * ---- common-mode feedback ----------------------------------------------------------
-* sense: two rhigh of 500 kOhm (w=0.5u), 1 MOhm across the n1 pair (Req/32)
+* sense: two rhigh of 500 kOhm (w=0.5u), 1 MOhm across the n1 pair (32 x Req)
 XRSP n1p cm vss rhigh w=0.5u l=183.5u
 XRSN n1n cm vss rhigh w=0.5u l=183.5u
 * 40 fF across each sense resistor: above 10 MHz the divider is capacitive, which

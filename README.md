@@ -111,24 +111,26 @@ standard cells, simulated together from a supply ramp with the clock running.
 Nothing is drawn yet. What is not met or not built stands in signoff/pending:
 the z-domain model and its hd3 and agreement rows, the sequencer's Icarus bench,
 the OpenROAD flow, the drawn and extracted core, the four planted faults, and
-the sinks' headroom at fast_hot.
+the sinks' headroom at fast_hot (notes/gm-fast-hot-headroom.md).
 
 Where the circuit departs from the architecture's plan, and why (each with a
 note in notes/):
 
 - Gm is about 99 uS a side, not 64: the transconductor's output conductance
-  (~27 uS a side, mostly the weak-inversion sinks' drain dependence) loads n1
+  (~27 uS a side, mostly the weak-inversion sinks' drain dependence; both from
+  `make dr1` at tt, schematic, notes/gm-dr1-record.md) loads n1
   beside Req, and Gm was raised so that the passband gain stays near 6 dB
   (notes/gm-sink-output-conductance.md).
 - Half of each side's sink current is a fixed mirror and half a CMFB trim
-  pair, not a ~10 % trim: the mirror's ratio to the tails moves by up to
-  +-25 % over the corners, and a first design that put all of the sinks in the
-  loop through a slow path never settled within a deck (notes/gm-cmfb-*.md).
+  pair, not a ~10 % trim: the mirror's share of a tail moves from 41 % to 50 %
+  over the corners (benches/blocks/gm_cmfb.sp operating points, schematic),
+  and a first design that put all of the sinks in the loop through a slow path
+  never settled within a deck (notes/gm-cmfb-*.md).
 - C1 is 2.7 pF with its node's parasitics, not 2.35 pF, for the same loss on
   n1 (notes/core-c1-recentre.md).
 - signoff/bierot.toml adds a fourth corner, cold_fast_passives (ss, -40 C,
   1.08 V with resistors and capacitors at their fast end), from the second
-  review of the plan (docs/review.md, R2.1): every row holds there as well.
+  review of the plan (docs/review.md, R2.1): every row is judged there as well.
 
 ## Folders
 

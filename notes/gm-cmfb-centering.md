@@ -19,13 +19,16 @@ the trim pair 1:1), their gates reached from cmi through a 500 kOhm rhigh (slow
 path). It centred the block benches but failed in the whole filter: see
 notes/gm-cmfb-slow-path.md.
 
-Fix now (circuits/gm.spice): 70 % of each side's current is a fixed mirror
-(PMOS copy of ib into the diode MSD, sinks 1.8 x MSD, fingers chosen at tt
-with the sinks at the n nodes' 0.30 V), and the trim pair carries the other
-30 % at balance, 1.8 x MCL2, so the loop can move it over 0..60 % of a tail:
-wide enough for mirror errors of this size at every corner. Run
-`signoff sim signoff/bierot.toml gm_cmfb --corner tt --samples 0`
-(schematic): n1 CM 0.3035 V against vcm_ref 0.3033 V, loop gain 12.2 dB at
-DC, unity gain 3.8 MHz, phase margin 90 degrees. The loop's DC gain is low
-(the sinks' output conductance loads the CM node as well); the corners'
-residual CM error is what the corner runs will show.
+Second fix, first sizing: 70 % of each side's current a fixed mirror, 30 % a
+trim pair: centred at tt, but gm_dr1 put the n1 CM 29 mV under vcm_ref at
+fast_hot.
+
+Fix now (circuits/gm.spice): half of each side's current is a fixed mirror
+(PMOS copy of ib into the diode MSD, sinks 1.2 x MSD, fingers chosen at tt with
+the sinks at the n nodes' 0.30 V), and the trim pair carries the other half at
+balance, 1.5 x MCL2, which the loop can move over 0..30 uA. Over the four
+corners the fixed share carries 41-50 % of a tail and the trim pair 15.6-17.5
+uA (gm_cmfb operating points). `signoff sim signoff/bierot.toml gm_cmfb
+--corner tt --samples 0` (schematic): n1 CM 0.3053 V against vcm_ref 0.3033 V,
+loop gain 16.7 dB at DC, unity gain 5.2 MHz, phase margin 77 degrees. Still
+open: at fast_hot the CM sits 15 mV under vcm_ref (notes/gm-fast-hot-headroom.md).

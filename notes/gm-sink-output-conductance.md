@@ -12,6 +12,6 @@ pair and the sense resistors add the rest. Longer sinks barely help (l=3u:
 
 Fix: Gm raised to about 2/(Req || 1/gout): degeneration RS 11.2 -> 6.4 kOhm
 (circuits/gm.spice). Run `signoff sim signoff/bierot.toml gm_dr1 --corner tt
---samples 0` (schematic): Gm 98.8 uS, gout 26.8 uS, closed-loop gain 6.5 dB,
-HD3 -54.7 dBc at 200 mVppd, 1 MHz. The loss still ties the passband gain to
+--samples 0` (schematic): Gm 98.8 uS, gout 26.6 uS, closed-loop gain 6.54 dB,
+HD3 -54.5 dBc at 200 mVppd, 1 MHz (notes/gm-dr1-record.md). The loss still ties the passband gain to
 the sinks' output conductance, which is printed for the filter's plan.
