@@ -40,7 +40,9 @@ kit's standard cells and netlisted to build/seq.spice at build time.
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
 c062ece, whose `signoff run signoff/bierot.toml` (its spec check took 2866 s
-of wall clock on 8 cores) wrote spec/table.md, copied here. All figures are from the schematic: the blocks' SPICE netlists
+of wall clock on 8 cores) wrote spec/table.md, copied here. A second clean-clone run, of commit c4a101b (comments and notes
+changed only), gave the same table to every digit. All figures are from the
+schematic: the blocks' SPICE netlists
 with junction areas and estimated wire loads, the sequencer as the kit's
 standard cells, nothing drawn or extracted. "Where" is the corner of the worst
 figure; cold_fast_passives is the project's fourth corner. A row that reads
