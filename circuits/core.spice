@@ -75,39 +75,96 @@ XT52 r5 n3p p3 pb3 vdd vss bierot_tg
 XT53 r5 n1n p4 pb4 vdd vss bierot_tg
 XT54 r5 n2n p5 pb5 vdd vss bierot_tg
 XT55 r5 n3n p0 pb0 vdd vss bierot_tg
-* rotating capacitors: 200 fF less the ~20 fF that rides on each (DR3)
-XCR0 r0 vss cap_cmim w=10.9u l=10.9u
-XCR1 r1 vss cap_cmim w=10.9u l=10.9u
-XCR2 r2 vss cap_cmim w=10.9u l=10.9u
-XCR3 r3 vss cap_cmim w=10.9u l=10.9u
-XCR4 r4 vss cap_cmim w=10.9u l=10.9u
-XCR5 r5 vss cap_cmim w=10.9u l=10.9u
-* history capacitors, positive side then negative side
-* C1: 2.7 pF less ~0.35 pF on n1 (gm drains and sense, switches, wiring). Above the
-* design point's 2.35 pF: the transconductor's output conductance (~27 uS a side,
-* 0.85/Req) loads n1 and widens the first pole; with 2.35 pF the step bench gave
-* 5.45 MHz at tt, with this 5.03 MHz (notes/core-c1-recentre.md)
-XC1P n1p vss cap_cmim w=39.6u l=39.6u
-XC1N n1n vss cap_cmim w=39.6u l=39.6u
-* C2: 0.55 pF less ~20 fF (switches, wiring)
-XC2P n2p vss cap_cmim w=18.7u l=18.7u
-XC2N n2n vss cap_cmim w=18.7u l=18.7u
-* C3: 0.45 pF less ~50 fF (switches, follower gate, wiring)
-XC3P n3p vss cap_cmim w=16.3u l=16.3u
-XC3N n3n vss cap_cmim w=16.3u l=16.3u
-* estimated wire loads (schematic only; dropped once the core is extracted)
-XCW_R0 r0 vss cparasitic c=5f
-XCW_R1 r1 vss cparasitic c=5f
-XCW_R2 r2 vss cparasitic c=5f
-XCW_R3 r3 vss cparasitic c=5f
-XCW_R4 r4 vss cparasitic c=5f
-XCW_R5 r5 vss cparasitic c=5f
-XCW_N1P n1p vss cparasitic c=10f
-XCW_N1N n1n vss cparasitic c=10f
-XCW_N2P n2p vss cparasitic c=5f
-XCW_N2N n2n vss cparasitic c=5f
-XCW_N3P n3p vss cparasitic c=10f
-XCW_N3N n3n vss cparasitic c=10f
+* Capacitors: every one is a whole number of the same unit (cap_cmim 7.7 um square,
+* ~90 fF), as drawn in layout/core.py; counts set the ratios C1:C2:C3:Cr.
+* r0: 2 units, 180 fF drawn, ~20 fF more rides on it (DR3)
+XCR0_0 r0 vss cap_cmim w=7.7u l=7.7u
+XCR0_1 r0 vss cap_cmim w=7.7u l=7.7u
+* r1
+XCR1_0 r1 vss cap_cmim w=7.7u l=7.7u
+XCR1_1 r1 vss cap_cmim w=7.7u l=7.7u
+* r2
+XCR2_0 r2 vss cap_cmim w=7.7u l=7.7u
+XCR2_1 r2 vss cap_cmim w=7.7u l=7.7u
+* r3
+XCR3_0 r3 vss cap_cmim w=7.7u l=7.7u
+XCR3_1 r3 vss cap_cmim w=7.7u l=7.7u
+* r4
+XCR4_0 r4 vss cap_cmim w=7.7u l=7.7u
+XCR4_1 r4 vss cap_cmim w=7.7u l=7.7u
+* r5
+XCR5_0 r5 vss cap_cmim w=7.7u l=7.7u
+XCR5_1 r5 vss cap_cmim w=7.7u l=7.7u
+* C1p: 15 units, 1.35 pF drawn, ~0.35 pF more on n1 (gm drains, sense, switches)
+XC1P_0 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_1 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_2 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_3 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_4 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_5 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_6 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_7 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_8 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_9 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_10 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_11 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_12 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_13 n1p vss cap_cmim w=7.7u l=7.7u
+XC1P_14 n1p vss cap_cmim w=7.7u l=7.7u
+* C1n
+XC1N_0 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_1 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_2 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_3 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_4 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_5 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_6 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_7 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_8 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_9 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_10 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_11 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_12 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_13 n1n vss cap_cmim w=7.7u l=7.7u
+XC1N_14 n1n vss cap_cmim w=7.7u l=7.7u
+* C2p: 9 units, 0.81 pF drawn
+XC2P_0 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_1 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_2 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_3 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_4 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_5 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_6 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_7 n2p vss cap_cmim w=7.7u l=7.7u
+XC2P_8 n2p vss cap_cmim w=7.7u l=7.7u
+* C2n
+XC2N_0 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_1 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_2 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_3 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_4 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_5 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_6 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_7 n2n vss cap_cmim w=7.7u l=7.7u
+XC2N_8 n2n vss cap_cmim w=7.7u l=7.7u
+* C3p: 8 units, 0.72 pF drawn, the follower's gate rides on n3
+XC3P_0 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_1 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_2 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_3 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_4 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_5 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_6 n3p vss cap_cmim w=7.7u l=7.7u
+XC3P_7 n3p vss cap_cmim w=7.7u l=7.7u
+* C3n
+XC3N_0 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_1 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_2 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_3 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_4 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_5 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_6 n3n vss cap_cmim w=7.7u l=7.7u
+XC3N_7 n3n vss cap_cmim w=7.7u l=7.7u
 .ends bierot_core
 
 * One transmission gate: rotating capacitor plate a, filter node b.
