@@ -1,14 +1,26 @@
-* offset: input-referred offset, untrimmed. Zero differential input until
-* 600 ns, then +20 mV. The output at zero input over the gain, with the gain
-* from the +20 mV step; the mismatch sample is signoff's (samples = 30).
+* offset: input-referred offset, untrimmed
 .include ../circuits/bierot.spice
+
+* zero input until 600 ns, then +20 mV to read the gain
 VINP ip 0 PWL(0 0.2 600n 0.2 600.1n 0.21)
 VINN in 0 PWL(0 0.2 600n 0.2 600.1n 0.19)
 .include common.spice
+
 .control
 set num_threads=1
+
+* loosen reltol above freezing
+* The kit's flip-flops stop with "timestep too small" at -40 C unless reltol is 1e-4;
+* at 27 C and 85 C reltol 1e-3 gives the same figures in half the time (notes/sim-speed.md).
+if $temp gt 0
+  option reltol=1e-3
+end
+
+* run; the mismatch sample is the sign-off's
 save v(inp) v(inn) v(outp) v(outn)
 tran 0.25n 1u
+
+* output at zero input over the gain
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 meas tran vod_zero avg vod from=450n to=600n

@@ -1,14 +1,24 @@
-* step: the filter's step response, for its -3 dB frequency and peaking.
-* A 40 mV differential step (-20 mV to +20 mV, so the nodes stay near their
-* centre: design review DR8) at 600 ns, after the supply ramp, the reset's
-* release and 450 ns of settling; 600 ns of response. benches/step_post.py
-* turns step.dat into f3db_mhz, peaking_db and dc_gain_db.
+* step: step response of the whole filter
 .include ../circuits/bierot.spice
+
+* input step at 600 ns, 40 mV differential
+* Small, so that the nodes stay near their centre (a full-scale step reads a
+* large-signal corner); 450 ns of settling before it, 600 ns of response after.
 VINP ip 0 PWL(0 0.19 600n 0.19 600.1n 0.21)
 VINN in 0 PWL(0 0.21 600n 0.21 600.1n 0.19)
 .include common.spice
+
 .control
 set num_threads=1
+
+* loosen reltol above freezing
+* The kit's flip-flops stop with "timestep too small" at -40 C unless reltol is 1e-4;
+* at 27 C and 85 C reltol 1e-3 gives the same figures in half the time (notes/sim-speed.md).
+if $temp gt 0
+  option reltol=1e-3
+end
+
+* run, then hand step.dat to benches/step_post.py
 save v(inp) v(inn) v(outp) v(outn)
 tran 0.25n 1.2u
 set wr_singlescale

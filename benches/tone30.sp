@@ -1,19 +1,28 @@
-* tone30: rejection of a 30 MHz tone relative to the passband.
-* Passband reference from a held input (design review DR8: small, so the nodes
-* stay near their centre): +10 mV differential until 600 ns, -10 mV until
-* 1050 ns; then a 30 MHz tone of 100 mVppd differential. benches/tone30_post.py
-* averages the held levels over 450-600 ns and 900-1050 ns (the step's ringing
-* lasts ~250 ns) and takes the tone over the coherent window 1.35-1.55 us, 300 ns
-* after the tone starts (6 periods of 30 MHz, 32 clock periods, 8 sampler
-* periods), from tone30.dat.
+* tone30: rejection of a 30 MHz tone
 .include ../circuits/bierot.spice
+
+* passband reference, then the tone
+* The reference is a held +-10 mV (small, so the nodes stay near their centre),
+* read over 450-600 ns and 900-1050 ns. The 100 mVppd tone starts at 1050 ns and
+* is read over 1.35-1.55 us, once its start transient has died away: 6 periods of
+* 30 MHz, 32 clock periods and 8 sampler periods.
 VINPH ip ipt PWL(0 5m 600n 5m 600.1n -5m 1050n -5m 1050.1n 0)
 VINPT ipt 0 SIN(0.2 25m 30meg 1050n)
 VINNH in int PWL(0 -5m 600n -5m 600.1n 5m 1050n 5m 1050.1n 0)
 VINNT int 0 SIN(0.2 -25m 30meg 1050n)
 .include common.spice
+
 .control
 set num_threads=1
+
+* loosen reltol above freezing
+* The kit's flip-flops stop with "timestep too small" at -40 C unless reltol is 1e-4;
+* at 27 C and 85 C reltol 1e-3 gives the same figures in half the time (notes/sim-speed.md).
+if $temp gt 0
+  option reltol=1e-3
+end
+
+* run, then hand tone30.dat to benches/tone30_post.py
 save v(inp) v(inn) v(outp) v(outn)
 tran 0.25n 1.55u
 set wr_singlescale

@@ -22,3 +22,13 @@ alone stopped the same way at 0.24 us at slow_cold). With
 slow_cold and step at cold_fast_passives gave 5.18 MHz; offset sample 26
 gave -1.04131 mV against -1.04132 mV at 1e-3. The whole run takes about twice
 as long; it stays within the 2.5 us a deck may simulate.
+
+Tolerance by temperature (the whole-filter transient decks step, tone30,
+function and offset): reltol 1e-3 above 0 C, the sign-off's 1e-4 at -40 C.
+Runs, schematic, capacitors as 15/9/8 units: `signoff sim` step at tt and
+fast_hot with every run at 1e-3 (a copy of the configuration with that
+option) gave 4.9891 and 4.9934 MHz, peaking 0.1614 and 0.1420 dB, in about
+2.5 min of wall time each; at 1e-4 the same decks gave 4.9881 and
+4.9888 MHz, peaking 0.1611 and 0.1413 dB, in 5.3 min each. seq_tran at
+1e-3 still stops at slow_cold ("timestep too small" at 0.242 us, node
+rst_n) and passes at cold_fast_passives, so the cold corners keep 1e-4.
