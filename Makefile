@@ -7,15 +7,17 @@
 #   make blocks     each block's bench once at tt (design aids)
 #   make dr1        the transconductor's output current against input and v(n1), at tt
 #   make crossings  each block's shortest bench at the specification's crossings
-# model, layout, flow and plots are later parts of the plan: they say so and fail.
+#   make layout     the drawn core, build/gds/bierot_core.gds (KLayout and the kit's PCells)
+# model, flow and plots are later parts of the plan: they say so and fail.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/bierot.toml
 PYTHON  ?= python3
+KLAYOUT ?= klayout
 
 .PHONY: all deps seq sim test signoff blocks dr1 crossings model layout flow plots clean
 
-all: seq
+all: seq layout
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -44,7 +46,11 @@ dr1: build/seq.spice
 crossings: build/seq.spice
 	$(SIGNOFF) sim $(CONFIG) tg_ron follower_dc phases_tran bias_dc gm_dr1 --corner slow_cold,fast_hot --at vdd=1.08
 
-model layout flow plots:
+# The kit's PCells load only inside KLayout, from its own path.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+model flow plots:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

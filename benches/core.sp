@@ -6,10 +6,10 @@
 * Each n1 node is driven from a bench source through 1/gout, the transconductor's
 * output conductance per side (gout_us = 26.6 in benches/blocks/gm_dr1.sp at tt,
 * schematic), so the core sees the loss on n1 that it sees in the filter.
-.param gout=26.6u vcm=0.3 vstep=0.2
+.param gout=26.6u vcm=0.3 vstep=0.1
 VDD vdd 0 {vdd}
-VINP inp 0 PWL(0 {vcm-vstep/4} 300n {vcm-vstep/4} 300.1n {vcm+vstep/4})
-VINN inn 0 PWL(0 {vcm+vstep/4} 300n {vcm+vstep/4} 300.1n {vcm-vstep/4})
+VINP inp 0 PWL(0 {vcm} 300n {vcm} 300.1n {vcm+vstep/2})
+VINN inn 0 PWL(0 {vcm} 300n {vcm} 300.1n {vcm-vstep/2})
 RGP inp n1p {1/gout}
 RGN inn n1n {1/gout}
 
@@ -48,15 +48,17 @@ XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 
 * test currents into every node, for the held-switch capacitances
+* Differential: +1 A into each p node and -1 A into each n node, so that a
+* capacitance between the two sides counts twice, as it does for the signal.
 * The inner nodes are reached by their names inside the core. Each carries
 * 10 GOhm to vcm, so that no node floats at DC with every switch open.
 VBIAS vb 0 {vcm}
 I1P 0 n1p dc 0 ac 1
-I1N 0 n1n dc 0 ac 1
+I1N 0 n1n dc 0 ac 1 180
 I2P 0 xdut.n2p dc 0 ac 1
-I2N 0 xdut.n2n dc 0 ac 1
+I2N 0 xdut.n2n dc 0 ac 1 180
 I3P 0 n3p dc 0 ac 1
-I3N 0 n3n dc 0 ac 1
+I3N 0 n3n dc 0 ac 1 180
 IR0 0 xdut.r0 dc 0 ac 1
 IR1 0 xdut.r1 dc 0 ac 1
 IR2 0 xdut.r2 dc 0 ac 1
@@ -78,17 +80,16 @@ RLR5 xdut.r5 vb 10g
 set num_threads=1
 
 * effective capacitances, every switch open (the phases' DC levels)
-* Every node gets 1 A at once: C = Im(1/v)/w, since the bench's resistors add only
-* a real part and the open switches couple the nodes by well under 1 fF.
+* Every node gets its 1 A at once. A history capacitor is a side's share of the
+* differential admittance, C = Im(2/(vp - vn))/w, and a rotating one Im(1/v)/w:
+* the bench's resistors add only a real part, and the open switches couple the
+* nodes by well under 1 fF.
 op
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
-let c1p_ff = 1e15*imag(1/v(n1p))/w
-let c1n_ff = 1e15*imag(1/v(n1n))/w
-let c2p_ff = 1e15*imag(1/v(xdut.n2p))/w
-let c2n_ff = 1e15*imag(1/v(xdut.n2n))/w
-let c3p_ff = 1e15*imag(1/v(n3p))/w
-let c3n_ff = 1e15*imag(1/v(n3n))/w
+let c1_ff = 1e15*imag(2/(v(n1p) - v(n1n)))/w
+let c2_ff = 1e15*imag(2/(v(xdut.n2p) - v(xdut.n2n)))/w
+let c3_ff = 1e15*imag(2/(v(n3p) - v(n3n)))/w
 let cr0 = 1e15*imag(1/v(xdut.r0))/w
 let cr1 = 1e15*imag(1/v(xdut.r1))/w
 let cr2 = 1e15*imag(1/v(xdut.r2))/w
@@ -97,12 +98,9 @@ let cr4 = 1e15*imag(1/v(xdut.r4))/w
 let cr5 = 1e15*imag(1/v(xdut.r5))/w
 let cr_min_ff = min(min(min(cr0, cr1), min(cr2, cr3)), min(cr4, cr5))
 let cr_max_ff = max(max(max(cr0, cr1), max(cr2, cr3)), max(cr4, cr5))
-echo "c1p_ff = $&c1p_ff"
-echo "c1n_ff = $&c1n_ff"
-echo "c2p_ff = $&c2p_ff"
-echo "c2n_ff = $&c2n_ff"
-echo "c3p_ff = $&c3p_ff"
-echo "c3n_ff = $&c3n_ff"
+echo "c1_ff = $&c1_ff"
+echo "c2_ff = $&c2_ff"
+echo "c3_ff = $&c3_ff"
 echo "cr_min_ff = $&cr_min_ff"
 echo "cr_max_ff = $&cr_max_ff"
 
