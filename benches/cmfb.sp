@@ -1,8 +1,8 @@
 * cmfb: phase margin of the transconductor's common-mode feedback loop, on
 * the whole filter. The filter is wired here as circuits/bierot.spice wires
 * it, except that the CMFB amplifier's output (cmo) reaches the trim pair's
-* gates (cmi) through a large inductor, and the loop is driven through a large
-* capacitor: T = -v(cmo)/v(cmi).
+* gates (cmi) through the two injections of benches/loopgain.ctl, so that cmo
+* keeps the trim gates as its load at AC.
 * rst_n is held low through .op and .ac (design review DR7), so the sequencer
 * sits in its reset state with exactly one phase closed: a unique operating
 * point. The deck stops with an error unless exactly one p is high, and unless
@@ -39,12 +39,19 @@ XCSN sn 0 cap_cmim w=25.8u l=25.8u
 .nodeset v(s0)={vdd} v(s1)=0 v(s2)=0 v(s3)=0 v(s4)=0 v(s5)=0 v(en)={vdd}
 .nodeset v(p0)={vdd} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0
 .nodeset v(pb0)=0 v(pb1)={vdd} v(pb2)={vdd} v(pb3)={vdd} v(pb4)={vdd} v(pb5)={vdd}
-* the loop, broken for AC only
-LBRK cmo cmi 1g
-CINJ inj cmi 1
-VAC inj 0 dc 0 ac 1
+* the loop's break: cmo drives, cmi is the load. LDC closes the loop at DC and
+* CDC shorts it at AC; a pseudo-transient left by a failed search can leave a
+* voltage across LDC, which the check below refuses.
+LDC cmo cmm 1g
+CDC cmo cmm 1
+VLGV cmi cmm dc 0 ac 0
+ILGI 0 cmo dc 0 ac 0
 .control
 set num_threads=1
+set lg_drive = cmo
+set lg_load = cmi
+set lg_fstart = 1k
+set lg_fstop = 1g
 * the operating point at reltol 1e-3: at the sign-off's 1e-4 (set for the
 * flip-flops' transients) its search fails at every corner but one, and the
 * small-signal analyses that follow need no tighter tolerance
@@ -53,26 +60,18 @@ op
 let vh = v(vdd)/2
 let closed = (v(p0) gt vh) + (v(p1) gt vh) + (v(p2) gt vh) + (v(p3) gt vh) + (v(p4) gt vh) + (v(p5) gt vh)
 echo "phases_closed = $&closed"
-* a DC solution closes the loop through LBRK (cmo = cmi); a point left by a
+* a DC solution closes the loop through LDC (cmo = cmi); a point left by a
 * failed search's transient fallback need not, and is refused
 let loop_dc_mv = 1e3*abs(v(cmo) - v(cmi))
 echo "loop_dc_mv = $&loop_dc_mv"
+let lg_go = 0
 if closed ne 1
   echo "Error: the operating point has $&closed phases closed, not exactly one"
 else if loop_dc_mv gt 1
   echo "Error: cmo and cmi differ by $&loop_dc_mv mV at the operating point: no DC solution"
 else
-  ac dec 40 1k 1g
-  let t = -v(cmo)/v(cmi)
-  let tmag = mag(t)
-  let tph = 180/pi*cph(t)
-  meas ac dc_gain_db find vdb(t) at=1k
-  meas ac fu when tmag=1 fall=1
-  meas ac ph_fu find tph at=fu
-  let pm_deg = 180 + ph_fu
-  let fu_mhz = fu/1e6
-  echo "pm_deg = $&pm_deg"
-  echo "fu_mhz = $&fu_mhz"
+  let lg_go = 1
 end
 .endc
+.include loopgain.ctl
 .end

@@ -3,15 +3,17 @@
 .include ../circuits/follower.spice
 
 * transconductor stand-in: a Norton source per side
-* Each n1 node is driven from a bench source through 1/gout, the transconductor's
-* output conductance per side (gout_us = 26.6 in benches/blocks/gm_dr1.sp at tt,
-* schematic), so the core sees the loss on n1 that it sees in the filter.
-.param gout=26.6u vcm=0.3 vstep=0.1
+* Each n1 node is driven from a bench source through 1/gout and loaded by cout, the
+* transconductor's output conductance and capacitance per side at tt (gout_us = 6.49
+* and cout_ff = 189 from benches/blocks/gm_dr1.sp, schematic).
+.param gout=6.49u cout=189f vcm=0.32 vstep=0.1
 VDD vdd 0 {vdd}
 VINP inp 0 PWL(0 {vcm} 300n {vcm} 300.1n {vcm+vstep/2})
 VINN inn 0 PWL(0 {vcm} 300n {vcm} 300.1n {vcm-vstep/2})
 RGP inp n1p {1/gout}
 RGN inn n1n {1/gout}
+CGP n1p 0 {cout}
+CGN n1n 0 {cout}
 
 * phases: 160 MHz, one-hot in order, 0.4 ns apart, 100 ps edges, through 100 ohm
 VP0 p0s 0 PULSE(0 {vdd} 0.2n   100p 100p 5.65n 37.5n)

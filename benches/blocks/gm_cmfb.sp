@@ -1,15 +1,11 @@
 gm_cmfb: phase margin of the transconductor's common-mode feedback loop
-* The CMFB loop broken between cmo and cmi: a large inductor closes it at DC (so the
-* operating point is the closed loop's), a large capacitor injects the AC test signal
-* into cmi. Loop gain T = -v(cmo)/v(cmi) (positive at DC: cmi up pulls n1 down, so cm
-* and cmo come down). n1p/n1n loaded as in the filter (2.5 pF each to vss, 31.25 kOhm
+* The loop is broken between the amplifier's output cmo and the trim pair's gates
+* cmi by two injections (benches/loopgain.ctl), so that cmo keeps the trim gates as
+* its load at AC. n1p/n1n loaded as in the filter (2.5 pF each to vss, 31.25 kOhm
 * across), inputs held at 0.2 V through 100 ohm. The loop's only path is the trim
 * pair behind cmi (the fixed sinks' share is outside it), so T is the whole loop.
-* Prints:
-*  t_dc_db  loop gain at 10 Hz
-*  fu_mhz   unity-gain frequency
-*  pm_deg   phase margin: 180 + phase(T) at fu
-*  gm_db    gain margin: -|T| where phase(T) = -180 (printed only if it crosses)
+* Prints t_dc_db (at 10 Hz), fu_mhz, pm_deg, and gm_db where the phase reaches
+* -180 deg below 1 GHz.
 
 .include circuits/bias.spice
 .include circuits/gm.spice
@@ -26,30 +22,19 @@ Rsn sn inn 100
 Clp n1p 0 2.5p
 Cln n1n 0 2.5p
 Rl n1p n1n 31.25k
-* loop break
-Lbrk cmo cmi 1e3
-Cinj cmi inj 1
-Vinj inj 0 dc 0 ac 1
+* the loop's break: cmo drives, cmi is the load
+Vlgv cmi cmo dc 0 ac 0
+Ilgi 0 cmo dc 0 ac 0
 
 .control
 set num_threads=1
+set lg_drive = cmo
+set lg_load = cmi
+set lg_fstart = 10
+set lg_fstop = 1e9
 op
 print v(cmo) v(n1p) v(n1n) v(vcmr)
-ac dec 40 10 1e9
-let t = -v(cmo)/v(cmi)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let t_dc_db = tdb[0]
-meas ac fu when tdb=0 fall=1
-let fu_mhz = fu/1e6
-meas ac phu find tph at=fu
-let pm_deg = 180 + phu
-print t_dc_db fu_mhz pm_deg
-meas ac f180 when tph=-180 fall=1
-if f180 > 0
-  meas ac gm180 find tdb at=f180
-  let gm_db = -gm180
-  print gm_db
-end
+let lg_go = 1
 .endc
+.include benches/loopgain.ctl
 .end

@@ -6,6 +6,8 @@ gm_dr1: transconductor current against input and node voltage (design review DR1
 *    loop's value, input swept.
 * Prints:
 *  vcm_n1_v        closed-loop n1 common mode (set by vcm_ref through the CMFB)
+*  vcm_ref_v       the bias cell's vcm_ref in the same loop, and cm_err_mv, the n1
+*                  common mode less vcm_ref
 *  cmi_v           the closed loop's cmo, at which copy 2 holds cmi
 *  gm_us           Gm at vid=0, vd=0: each side's drain current change per vid
 *  gm_var_pct      largest change of that incremental Gm over vd = -0.24..0.24 V
@@ -13,7 +15,10 @@ gm_dr1: transconductor current against input and node voltage (design review DR1
 *  pair_vsd_min_v  the PMOS pair's smallest source-drain voltage over the grid
 *  gout_us         each side's output conductance at n1 (vid=0, vd=-0.12..0.12 V): it
 *                  loads the filter's n1 node beside Req
+*  cout_ff         each side's output capacitance at n1, 1 MHz, same point
 *  sink_vds_min_ut the sinks' lowest drain voltage (n1 CM - 0.12 V) in units of kT/q
+*  casc_vds_min_ut the sink cascodes' drain-source voltage there, in kT/q
+*  input_pole_mhz  -3 dB frequency from the inputs to the pair's gates (inpf - innf)
 *  gain_db, hd3_dbc  closed-loop 1 MHz, 200 mVppd tone, DFT over the second microsecond
 *  hd3_est_dbc     HD3 from the held copy driven along the closed loop's own trajectory
 *                  (vid = 0.1 sin, vd = gain * vid, gain signed as measured), by a DFT
@@ -35,8 +40,8 @@ Xb1 vdd 0 iref1 0 ib1 fol1 vcmr1 bierot_bias
 XMLF1 fol1 fol1 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Vmg vdd vddg 0
 Xg1 vddg 0 inp1 inn1 ib1 vcmr1 n1p1 n1n1 cm1 cm1 bierot_gm
-Vsp sp1 0 dc 0.2 sin(0.2 {amp/2} {fin})
-Vsn sn1 0 dc 0.2 sin(0.2 {-amp/2} {fin})
+Vsp sp1 0 dc 0.2 ac 0.5 sin(0.2 {amp/2} {fin})
+Vsn sn1 0 dc 0.2 ac -0.5 sin(0.2 {-amp/2} {fin})
 Rsp sp1 inp1 100
 Rsn sn1 inn1 100
 Cl1p n1p1 0 2.5p
@@ -50,7 +55,7 @@ XMLF2 fol2 fol2 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u p
 Xg2 vdd 0 inp2 inn2 ib2 vcmr2 n1p2 n1n2 cmo2 cmi2 bierot_gm
 * sweep handles: vid, vd, the held CM, the held cmi, and a phase for the trajectory
 Vvid vid 0 0
-Vvd vd 0 0
+Vvd vd 0 dc 0 ac 1
 Vcmh cmh 0 0.3
 Vcmi cmi2 0 0.35
 Vth th 0 0
@@ -79,13 +84,24 @@ let amp = 0.1
 * ---- closed loop: operating point ----
 op
 let vcm_n1_v = (v(n1p1)+v(n1n1))/2
+let vcm_ref_v = v(vcmr1)
+let cm_err_mv = 1e3*(vcm_n1_v - vcm_ref_v)
 let cmi_v = v(cm1)
 let idd_gm_ua = i(Vmg)*1e6
 let ut = const.kq*(v(tk)+273.15)
 let sink_vds_min_ut = (vcm_n1_v - 0.12)/ut
+let casc_vds_min_ut = (vcm_n1_v - 0.12 - (v(xg1.xp)+v(xg1.xn))/2)/ut
 set vcmx = "$&vcm_n1_v"
 set cmix = "$&cmi_v"
-print vcm_n1_v cmi_v idd_gm_ua sink_vds_min_ut
+print vcm_n1_v vcm_ref_v cm_err_mv cmi_v idd_gm_ua sink_vds_min_ut casc_vds_min_ut
+
+* ---- closed loop: input pole ----
+ac dec 50 100k 1g
+let hin = mag(v(xg1.inpf)-v(xg1.innf))
+let hin_rel = hin/hin[0]
+meas ac fpole when hin_rel=0.70711 fall=1
+let input_pole_mhz = fpole/1e6
+print input_pole_mhz
 
 * ---- closed loop: 1 MHz tone, DFT over the second microsecond ----
 tran 2n 2u
@@ -147,6 +163,12 @@ dc Vvd -0.12 0.125 0.24
 let idf = (i(Vap)-i(Van))/2
 let gout_us = -2*(idf[1]-idf[0])/0.24*1e6
 print gout_us
+
+* ---- held copy: each side's output capacitance at 1 MHz ----
+ac lin 1 1meg 1meg
+let idfa = (i(Vap)-i(Van))/2
+let cout_ff = -2*imag(idfa)/(2*pi*1e6)*1e15
+print cout_ff
 
 * ---- held copy along the closed loop's trajectory ----
 alter Vtraj dc = 1
