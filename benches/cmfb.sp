@@ -39,11 +39,17 @@ XCSN sn 0 cap_cmim w=25.8u l=25.8u
 .nodeset v(s0)={vdd} v(s1)=0 v(s2)=0 v(s3)=0 v(s4)=0 v(s5)=0 v(en)={vdd}
 .nodeset v(p0)={vdd} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0
 .nodeset v(pb0)=0 v(pb1)={vdd} v(pb2)={vdd} v(pb3)={vdd} v(pb4)={vdd} v(pb5)={vdd}
+* 1 TOhm from every node to ground: the operating point's search failed at
+* slow_cold and cold_fast_passives on the drawn core without it
+* (notes/cmfb-break-conditioning.md); it moves no figure that these analyses read
+.option rshunt=1e12
 * the loop's break: cmo drives, cmi is the load. LDC closes the loop at DC and
 * CDC shorts it at AC; a pseudo-transient left by a failed search can leave a
 * voltage across LDC, which the check below refuses.
-LDC cmo cmm 1g
-CDC cmo cmm 1
+* 1 kH and 1 mF, not larger: with 1 GH and 1 F the injected 1 V read 3 V off
+* above 10 MHz at slow_cold, the matrix too ill-conditioned (notes/cmfb-break-conditioning.md).
+LDC cmo cmm 1k
+CDC cmo cmm 1m
 VLGV cmi cmm dc 0 ac 0
 ILGI 0 cmo dc 0 ac 0
 .control

@@ -27,6 +27,10 @@ CON outn 0 1p
 .nodeset v(xdut.s0)={vdd} v(xdut.s1)=0 v(xdut.s2)=0 v(xdut.s3)=0 v(xdut.s4)=0 v(xdut.s5)=0
 .nodeset v(xdut.p0)={vdd} v(xdut.p1)=0 v(xdut.p2)=0 v(xdut.p3)=0 v(xdut.p4)=0 v(xdut.p5)=0
 .nodeset v(xdut.pb0)=0 v(xdut.pb1)={vdd} v(xdut.pb2)={vdd} v(xdut.pb3)={vdd} v(xdut.pb4)={vdd} v(xdut.pb5)={vdd}
+* 1 TOhm from every node to ground: the operating point's search failed at
+* slow_cold and cold_fast_passives on the drawn core without it
+* (notes/cmfb-break-conditioning.md); it moves no figure that these analyses read
+.option rshunt=1e12
 .control
 set num_threads=1
 * the operating point at reltol 1e-3: at the sign-off's 1e-4 (set for the

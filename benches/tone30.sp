@@ -4,8 +4,9 @@
 * passband reference, then the tone
 * The reference is a held +-10 mV (small, so the nodes stay near their centre),
 * read over 450-600 ns and 900-1050 ns. The 100 mVppd tone starts at 1050 ns and
-* is read over 1.35-1.55 us, once its start transient has died away: 6 periods of
-* 30 MHz, 32 clock periods and 8 sampler periods.
+* is read over 1.35-1.95 us, once its start transient has died away. Each half of
+* that window is 9 periods of 30 MHz and 4 of the ring's 75 ns two-lap pattern,
+* whose 26.7 MHz tone a drawn core carries (notes/tone30-ring-pattern.md).
 VINPH ip ipt PWL(0 5m 600n 5m 600.1n -5m 1050n -5m 1050.1n 0)
 VINPT ipt 0 SIN(0.2 25m 30meg 1050n)
 VINNH in int PWL(0 -5m 600n -5m 600.1n 5m 1050n 5m 1050.1n 0)
@@ -24,7 +25,7 @@ end
 
 * run, then hand tone30.dat to benches/tone30_post.py
 save v(inp) v(inn) v(outp) v(outn)
-tran 0.25n 1.55u
+tran 0.25n 1.95u
 set wr_singlescale
 set wr_vecnames
 wrdata tone30.dat v(inp) v(inn) v(outp) v(outn)

@@ -13,7 +13,8 @@ that is coherent over --tone; vod = v(outp) - v(outn).
     rejection_db  = 20 log10 (passband gain / tone gain)
 
 Means span whole 25 ns periods (rotation staircase and sampler disturbance);
-the tone window spans whole periods of the tone and of 25 ns, and so does
+the tone window spans whole periods of the tone, of 25 ns and of the ring's
+two-lap pattern (75 ns, whose 26.7 MHz tone lies next to 30 MHz), and so does
 each of its halves: VOD over the two halves must agree within 5%, or the
 filter's own response to the tone's start has not died away. Prints
 passband_gain_db, gain30_db and rejection_db.
@@ -71,6 +72,7 @@ def tone_gain(t, vid, vod, window, freq):
     wave.check_window(t, a, b, "--tone")
     wave.check_whole(a, b, 1.0 / freq, "--tone", of="periods of the tone")
     wave.check_whole(a, b, wave.AVG_PERIOD, "--tone", of="averaging periods")
+    wave.check_whole(a, b, wave.LAP_PERIOD, "--tone", of="rotation laps")
     wave.check_resolution(t, a, b, 1.0 / (POINTS * freq), "--tone")
     x = wave.tone(t, vid, a, b, freq, "--tone")
     y = wave.tone(t, vod, a, b, freq, "--tone")
@@ -83,6 +85,8 @@ def tone_gain(t, vid, vod, window, freq):
                          of="periods of the tone")
         wave.check_whole(*half, wave.AVG_PERIOD, "half of --tone",
                          of="averaging periods")
+        wave.check_whole(*half, wave.LAP_PERIOD, "half of --tone",
+                         of="rotation laps")
     y1 = wave.tone(t, vod, a, m, freq, "--tone")
     y2 = wave.tone(t, vod, m, b, freq, "--tone")
     if abs(y1 - y2) > STEADY * abs(y):

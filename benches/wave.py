@@ -24,6 +24,12 @@ CLOCK_PERIOD = 6.25e-9
 SAMPLER_PERIOD = 25e-9
 AVG_PERIOD = 25e-9
 
+# A drawn core's capacitors and switches are not all alike, so its outputs also
+# carry the ring's own pattern, which repeats after two laps of six positions
+# (12 clock periods, 75 ns): tones at 13.3 MHz and 26.7 MHz. A DFT window at a
+# frequency near those spans a whole number of laps as well.
+LAP_PERIOD = 12 * CLOCK_PERIOD
+
 # A window edge may lie this far outside the data (float rounding of the
 # times ngspice prints with 9 significant digits), no farther.
 T_SLACK = 1e-12

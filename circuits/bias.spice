@@ -8,15 +8,16 @@
 *         0.12 V + 7 kT/q, about 0.26 / 0.30 / 0.34 V at -40 / 27 / 85 C. It drives one gate.
 *         vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2): a constant part from a mirrored current
 *         in rppd (V0) and two stacked weak-inversion source-follower stages whose
-*         follower runs at 1/16 of its diode's current density. Simulated at tt/1.2 V,
-*         ss/wcs and ff/bcs at 1.08 V and 1.32 V: 0.250-0.274 V at -40 C, 0.290-0.316 V at
-*         27 C, 0.330-0.353 V at 85 C.
+*         follower runs at about 1/16 of its diode's current density. `signoff sim
+*         signoff/bierot.toml bias_dc --corner tt,slow_cold,fast_hot,cold_fast_passives
+*         --samples 0` (schematic) gives 0.303, 0.261, 0.343 and 0.243 V.
 * pd      high: every branch off, all outputs at zero current; the reference current is
 *         then dumped to vss through MSWR, and vcm_ref is pulled to vss.
 * Current in operation: iref 10 + ib_gm 10 + ib_fol 10 + 4 (reference chain) = 34 uA.
 *
-* NMOS mirror unit: w=1u l=4u, one finger, 0.5 uA (IC about 2.4, 4 um^2 a finger for
-* matching); cascode unit w=1u l=1u. PMOS unit: w=2u l=4u, 1 uA.
+* NMOS mirror unit: w=0.5u l=16u, one finger, 0.5 uA (strong inversion, 8 um^2 a finger
+* for matching); cascode unit w=4u l=1u, 0.5 uA (weak inversion). PMOS unit: w=2u l=4u,
+* 1 uA.
 
 .subckt bierot_bias vdd vss iref pd ib_gm ib_fol vcm_ref
 
@@ -43,22 +44,29 @@ XMSWV vcm_ref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * ~0.4 V above a plain diode; so every output is cascoded, and the reference's main
 * device sees the same drain voltage as the outputs' (resistor-biased wide-swing form):
 * cascode gates at iref = nb + 10 uA * RC, main gates at nb.
-* RC: 14 kOhm rppd, sets the main devices' Vds = Vgs(main) + 140 mV - Vgs(cascode), ~0.17 V,
-* near the uncascoded PTAT sinks' drains (V1, vcm_ref)
-XRC iref nb vss rppd w=0.5u l=26.8u
-* reference cascode, 10 uA: 10 units of w/l=1 (IC ~0.6, low Vgs leaves output headroom)
-XMC0 nb iref x0 vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-* reference main device: 20 units of w=1u l=4u = 10 uA (l=4u and 80 um^2 for matching)
-XMN0 x0 nb vss vss sg13_lv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-* gm block reference: 20 units = 10 uA (1:1), cascoded; lowest output ~0.3 V
-XMNG xg nb vss vss sg13_lv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-XMCG ib_gm iref xg vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* The reference's gate voltage nb must hold both its cascode's and its main device's
+* saturation voltages, which at ff, 85 C the kit's model puts at 0.13 V and 0.32 V. A
+* main device in weak inversion (l=4u) left nb at 0.25 V and the cascode in triode, 2 %
+* high at the outputs. So the main devices run in strong inversion (long and narrow,
+* nb 0.47 V there) and the cascodes in weak inversion (wide).
+* RC: about 1 kOhm rppd, sets the cascodes' Vds = Vgs(cascode) - 10 uA * RC. At fast_hot
+* the reference cascode keeps 0.148 V against its vdss of 0.132 V, its main device 0.323 V
+* against 0.322 V, and the outputs are 0.4 % high (`signoff sim signoff/bierot.toml
+* bias_dc --corner fast_hot --samples 0`, schematic)
+XRC iref nb vss rppd w=0.5u l=2u
+* reference cascode, 10 uA: 20 units
+XMC0 nb iref x0 vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* reference main device: 20 units = 10 uA (160 um^2 for matching)
+XMN0 x0 nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+* gm block reference: 20 units = 10 uA (1:1), cascoded; its output needs 0.31 V cold, 0.47 V hot
+XMNG xg nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+XMCG ib_gm iref xg vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 * follower reference: 20 units = exactly 10 uA (1:1), cascoded; the follower mirrors it 1:4
-XMNF xf nb vss vss sg13_lv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-XMCF ib_fol iref xf vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+XMNF xf nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+XMCF ib_fol iref xf vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 * feed of the PMOS reference diode: 2 units = 1 uA, cascoded
-XMNP xp nb vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMCP pg iref xp vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNP xp nb vss vss sg13_lv_nmos w=1u l=16u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XMCP pg iref xp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * ---- PMOS mirror (gate line pg) -------------------------------------------------
 * PMOS reference diode, 1 uA (one unit)
@@ -69,22 +77,23 @@ XMP1 g1 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMP2 g2 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- vcm_ref: constant part plus two PTAT stages -----------------------------
-* R0: V0 = 1 uA * 117 kOhm = 0.117 V, rppd so that it follows the other rppd (+-10%)
-XR0 v0 vss vss rppd w=0.5u l=224u
+* R0: V0 = 1 uA * 106 kOhm = 0.106 V at tt, rppd so that it follows the other rppd (+-10%)
+XR0 v0 vss vss rppd w=0.5u l=206u
 * stage 1 diode: 1 uA in w/l=12 (2 fingers of 12 um), weak inversion (IC about 0.1)
 XMD1 g1 g1 v0 vss sg13_lv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * stage 1 follower: 0.5 uA in w/l=96 (16 of the same fingers): density 1/16 of the diode,
 * so V1 - V0 = UT*ln(16) plus what the follower's drain (at vdd) adds through DIBL: ~90 mV
 * at 27 C; l=2u keeps that part small
 XMF1 fd g1 v1 vss sg13_lv_nmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u
-* V1 sink: follower 1 (0.5 uA) plus stage-2 diode (1 uA) = 3 units; not cascoded (V1 ~0.2 V,
-* close to the main devices' own ~0.17 V drain)
-XMS1 v1 nb vss vss sg13_lv_nmos w=3u l=4u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+* V1 sink: follower 1 (0.5 uA) plus stage-2 diode (1 uA) = 3 units; not cascoded, as V1
+* (0.17-0.23 V) leaves no room. Its drain sits below the main devices' (0.22-0.32 V), so it
+* sinks 3-9 % under its ratio and follower 1 runs at 0.36-0.46 uA; R0 is trimmed for it
+XMS1 v1 nb vss vss sg13_lv_nmos w=1.5u l=16u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
 * stage 2: same pair, stacked on V1
 XMD2 g2 g2 v1 vss sg13_lv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 XMF2 fd g2 vcm_ref vss sg13_lv_nmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u
 * vcm_ref sink: 0.5 uA, one unit
-XMS2 vcm_ref nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 vcm_ref nb vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * vcm_ref decoupling: the follower's ~50 kOhm output against 0.5 pF, pole ~6 MHz,
 * holds the reference against the CMFB amplifier's gate kick; bottom plate on vss
 XCV vcm_ref vss cap_cmim w=18.3u l=18.3u

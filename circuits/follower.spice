@@ -1,25 +1,26 @@
-* bierot_follower: a PMOS source follower per side, bulk tied to source, that
-* buffers n3p/n3n into the ADC's 1 pF sampler.
-*
-* ib sinks 10 uA (from bierot_bias) out of the diode MD; each side mirrors it
-* 1:4, so 2 x 40 uA flow in operation (budget 2 x 50 uA). With the n-well on
-* the source there is no body effect: the gain is close to 1 and the shift does
-* not move with the signal. Headroom (second review of the plan): at ss, -40 C,
-* 1.08 V the nodes reach vcm_ref + 0.12 = 0.38 V; the follower shifts by
-* 0.48-0.50 V there (benches/blocks/follower_dc.sp), which leaves the current
-* source 0.20 V, within the 0.70 V that vdd - 0.38 V allows.
+* bierot_follower: PMOS source follower per side
+
+* ib sinks 10 uA (from bierot_bias) out of the diode MD, and each side mirrors
+* it 1:4, so 2 x 40 uA flow (budget 2 x 50 uA). The n-well is on the source,
+* so there is no body effect and the shift does not move with the signal.
+* With n3 at the top of the node range (0.38 V) at ss, -40 C, 1.08 V the
+* follower shifts 0.465 V and leaves its current source 0.235 V, 0.084 V past
+* the source's knee of 0.151 V (`signoff sim signoff/bierot.toml follower_dc
+* --corner slow_cold --samples 0`, schematic).
 
 .subckt bierot_follower vdd vss n3p n3n ib outp outn
-* reference diode: 5 um / 1 um, long for matching and output resistance
-XMD ib ib vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* current sources: four times the diode (4 x 5 um / 1 um as 4 fingers), 40 uA, Vsd,sat about 0.12 V
-XMCP outp ib vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=3.74p ad=3.8p ps=24.2u pd=22.3u
-XMCN outn ib vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=3.74p ad=3.8p ps=24.2u pd=22.3u
-* followers: 60 um / 0.3 um (6 fingers) runs 40 uA near weak inversion, so the
-* shift stays <= 0.50 V at ss, -40 C; 18 um^2 of gate keeps its mismatch, divided
-* by the filter's gain of 2, near 0.5 mV; its gate load on n3 is bootstrapped
-XMFP vss n3p outp outp sg13_lv_pmos w=60u l=0.3u ng=6 as=7.14p ad=6.84p ps=80.4u pd=67.2u
-XMFN vss n3n outn outn sg13_lv_pmos w=60u l=0.3u ng=6 as=7.14p ad=6.84p ps=80.4u pd=67.2u
+* reference diode: 8 fingers of 5 um / 2 um, a quarter of each current source
+XMD ib ib vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43.0u
+* current sources: 32 fingers of 5 um / 2 um, 40 uA each. This PMOS reaches its
+* saturated current slowly, so the source is wide and long to bring its knee
+* down to 0.15-0.16 V at every corner; at 20 um / 1 um it was 0.21 V at ss, -40 C
+XMCP outp ib vdd vdd sg13_lv_pmos w=160u l=2u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+XMCN outn ib vdd vdd sg13_lv_pmos w=160u l=2u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+* followers: 12 fingers of 10 um / 0.3 um, 40 uA near weak inversion; the width
+* takes 25 mV off the shift at ss, -40 C. Drains (vss) on the inner strips, as
+* their junction to the well loads outp
+XMFP vss n3p outp outp sg13_lv_pmos w=120u l=0.3u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+XMFN vss n3n outn outn sg13_lv_pmos w=120u l=0.3u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 * estimated wire loads
 XCW_IB ib vss cparasitic c=3f
 XCW_OP outp vss cparasitic c=10f

@@ -1,14 +1,9 @@
-* bierot_phases: non-overlapping switch phases from the sequencer's one-hot state.
-*
-* The sequencer (build/seq.spice) gives s0..s5, one high at a time, changing
-* on the rising edge of the 160 MHz clock, and en (low opens every switch).
-* Phase k is a cross-coupled NOR: p_k = NOR(NAND(s_k, en), p_(k-1), p_(k+1)),
-* buffered, so p_k rises only after its neighbours' driven lines have fallen:
-* no two consecutive phases overlap, which would short two filter nodes
-* through one rotating capacitor. The non-overlap is the NOR's rise and two
-* inverters (benches/blocks/phases_tran.sp measures it; budget 0.15-0.5 ns
-* over corners). p_k drives six NMOS switch gates (3 um), pb_k six PMOS gates
-* (0.3 um) across the core: about 40 fF and 15 fF with their wiring.
+* bierot_phases: non-overlapping switch phases
+
+* Phase k is a cross-coupled NOR, p_k = NOR(NAND(s_k, en), p_(k-1), p_(k+1)),
+* buffered, so p_k rises only after its neighbours' lines have fallen: two
+* consecutive phases never overlap, which would short two filter nodes through
+* one rotating capacitor. en low opens every switch.
 
 .subckt bierot_phases vdd vss s0 s1 s2 s3 s4 s5 en p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5
 * phase 0: closes once phases 5 and 1 are open
@@ -84,24 +79,25 @@ XCW1 n1 vss cparasitic c=0.5f
 XMN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN3 y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* series PMOS 1.4 um each: a deliberately slow rise, setting the non-overlap near 0.3 ns at tt
-XMP1 n1 a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-XMP2 n2 b n1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-XMP3 y c n2 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* series PMOS 2 um each: their rise is most of the non-overlap, 0.30 ns at tt and 0.20-0.48 ns
+* over the corners and crossings with the drawn core's gate lines (phases_tran)
+XMP1 n1 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP2 n2 b n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP3 y c n2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCW1 n1 vss cparasitic c=0.5f
 XCW2 n2 vss cparasitic c=0.5f
 .ends bierot_nor3
 
-* pb driver: drives six 0.3 um PMOS gates and the p driver, about 20 fF.
+* pb driver: drives six 0.3 um PMOS gates, the p driver and ~33 fF of wiring.
 .subckt bierot_inv_pb a y vdd vss
-* NMOS 1 um, PMOS 2 um: edges of about 50 ps into 20 fF, balanced rise and fall
-XMN1 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends bierot_inv_pb
-
-* p driver: drives six 3 um NMOS switch gates and their line, about 45 fF.
-.subckt bierot_inv_p a y vdd vss
-* NMOS 2 um, PMOS 4 um: edges of about 50 ps into 45 fF
+* NMOS 2 um, PMOS 4 um: balanced rise and fall
 XMN1 y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP1 y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends bierot_inv_pb
+
+* p driver: drives six 3 um NMOS switch gates and ~31 fF of wiring, the core's 21 fF extracted.
+.subckt bierot_inv_p a y vdd vss
+* NMOS 4 um, PMOS 8 um, two fingers each: doubled once the drawn core's lines were known
+XMN1 y a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=1.36p ps=6.88u pd=9.36u
+XMP1 y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.76p ad=2.72p ps=10.88u pd=13.36u
 .ends bierot_inv_p

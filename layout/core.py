@@ -6,9 +6,9 @@ import os
 import klayout.db as db
 
 # Unit counts of C1, C2 and C3 per side, and of each rotating capacitor
-C1_UNITS = 15
-C2_UNITS = 9
-C3_UNITS = 8
+C1_UNITS = 24
+C2_UNITS = 5
+C3_UNITS = 5
 ROTATING_UNITS = 2
 
 OUTPUT = "build/gds/bierot_core.gds"

@@ -261,7 +261,7 @@ def test_coarse_time_steps_fail():
 F30 = 30e6
 REF_HI = (75e-9, 175e-9)
 REF_LO = (275e-9, 375e-9)
-TONE = (450e-9, 650e-9)
+TONE = (450e-9, 1050e-9)
 TONE_AT = 400e-9
 
 
@@ -270,7 +270,7 @@ def tone30_case(att_db=42.0, gain=2.0, amp=0.01, seed=5, rip=0.2e-3,
     """+10 mV to 200 ns, -10 mV to 400 ns, then a 30 MHz tone; the output
     is gain x the held input, then the tone attenuated by att_db (phase
     0.7 rad), held on the staircase."""
-    t = timebase(700e-9, seed, extra=(200e-9, 200e-9 + RISE, TONE_AT))
+    t = timebase(1100e-9, seed, extra=(200e-9, 200e-9 + RISE, TONE_AT))
     a_out = gain * amp * 10 ** (-att_db / 20)
 
     def vid_of(x):
@@ -312,7 +312,7 @@ def test_tone30_unsteady_tone_fails_both_ways(rate):
     # the tone's own amplitude growing or dying by 2.5 dB over the window
     def swell(t):
         a = 10 ** (-42 / 20) * 2 * 0.01
-        k = np.clip((t - TONE[0]) / 200e-9, 0, 1) - 0.5
+        k = np.clip((t - TONE[0]) / (TONE[1] - TONE[0]), 0, 1) - 0.5
         env = 10 ** (rate * 2.5 / 20 * k) - 1
         return np.where(t < TONE_AT, 0.0, env * a *
                         np.sin(2 * np.pi * F30 * (t - TONE_AT) + 0.7))
@@ -347,15 +347,33 @@ def test_tone30_swaps_change_sign_not_gain():
 
 def test_tone30_bad_windows_fail():
     case, _, _ = tone30_case()
-    for kw, match in ((dict(tone=(450e-9, 660e-9)), "whole"),  # 6.3 periods
+    for kw, match in ((dict(tone=(450e-9, 1060e-9)), "whole"),  # 18.3 periods
                       (dict(tone=(450e-9, 550e-9 + 100e-9 / 3)), "whole"),
-                      (dict(tone=(600e-9, 800e-9)), "outside"),
-                      (dict(tone=(450e-9, 550e-9)), "half"),  # 3 periods
+                      (dict(tone=(450e-9, 650e-9)), "rotation laps"),  # 2.7 laps
+                      (dict(tone=(900e-9, 1200e-9)), "outside"),
+                      (dict(tone=(450e-9, 750e-9)), "half"),  # 4.5 periods a half
                       (dict(ref_hi=(75e-9, 185e-9)), "whole"),
                       (dict(ref_hi=(100e-9, 250e-9)), "not held"),
                       (dict(ref_lo=(-25e-9, 75e-9)), "outside")):
         with pytest.raises(wave.PostError, match=match):
             tone30_figures(case, **kw)
+
+
+def test_tone30_rotation_pattern_is_left_out():
+    # a 26.7 MHz tone of a quarter of the 30 MHz output, as a drawn core's ring
+    # pattern gives: no effect over whole laps, a wrong figure over 200 ns
+    def pattern(t):
+        a = 0.25 * 10 ** (-42 / 20) * 2 * 0.01
+        return a * np.sin(2 * np.pi * 160e6 / 6 * t + 0.3)
+    clean, _, _ = tone30_case()
+    case, _, _ = tone30_case(extra=pattern)
+    _, g_clean = tone30_figures(clean)
+    _, g_tone = tone30_figures(case)
+    assert wave.db(g_tone) == pytest.approx(wave.db(g_clean), abs=0.01)
+    t, vid, vod = case
+    short = (450e-9, 650e-9)
+    wrong = wave.tone(t, vod, *short, F30, "x") / wave.tone(t, vid, *short, F30, "x")
+    assert abs(wave.db(wrong) - wave.db(g_clean)) > 0.2
 
 
 def test_tone30_no_tone_fails():

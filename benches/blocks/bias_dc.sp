@@ -10,6 +10,11 @@ bias_dc: bierot_bias operating point, in operation and powered down
 *               source's 10 uA is then dumped to vss inside the cell, printed apart
 *               as iref_pd_ua)
 *   vcm_ref_pd_v  vcm_ref with pd high
+*   ref_cascode_vds_v  the reference cascode's drain-source voltage (nb - x0)
+*   main_vds_v, main_out_vds_v  the reference's and the gm output's main devices'
+*               drain voltages (x0, xg), which the mirror needs equal
+*   ref_cascode_vdss_v, main_vdss_v  the kit model's saturation voltages of those two
+*               reference devices
 
 .include circuits/bias.spice
 
@@ -40,6 +45,14 @@ let v_ib_gm_v = v(ib_gm)
 let v_ib_fol_v = v(ib_fol)
 print vcm_ref_v ib_gm_ua ib_fol_ua idd_ua icell_ua v_ib_gm_v v_ib_fol_v
 print v(xb.v0) v(xb.v1) v(xb.g1) v(xb.g2) v(iref) v(xb.pg)
+let ref_cascode_vds_v = v(xb.nb) - v(xb.x0)
+let main_vds_v = v(xb.x0)
+let main_out_vds_v = v(xb.xg)
+print ref_cascode_vds_v main_vds_v main_out_vds_v
+* read the model's own vdss; this needs the cell's schematic, where devices keep their names
+let ref_cascode_vdss_v = @n.xb.xmc0.nsg13_lv_nmos[vdss]
+let main_vdss_v = @n.xb.xmn0.nsg13_lv_nmos[vdss]
+print ref_cascode_vdss_v main_vdss_v
 alter Vpd dc = $&vdd
 op
 let icell_pd_ua = (i(Vmc)+i(Vmg)+i(Vmf))*1e6

@@ -12,3 +12,7 @@ Fix: every output cascoded, and the reference's main device given the
 outputs' drain voltage (resistor-biased wide-swing form: cascode gates at iref,
 main gates at nb = iref - 10 uA x 14 kOhm rppd, main Vds ~0.17 V). Same bench:
 10.08 uA at tt, 10.02 at slow_cold, 10.20 at fast_hot.
+
+Later: that form left the reference cascode in triode at fast_hot, where the
+outputs gave 10.20 uA. The main devices now run in strong inversion
+(notes/bias-reference-cascode-room.md).

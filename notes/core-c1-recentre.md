@@ -14,3 +14,7 @@ Fix: C1 re-centred by ratio (design review DR3), only C1: drawn 39.6 um square
 (2.7 pF with its node's ~0.35 pF). The same step bench at tt: 5.03 MHz,
 peaking 0.0005 dB; with a 42 um square it gave 4.72 MHz. C2, C3 and Cr are
 unchanged.
+
+Later: with the unit-capacitor core and the loss counted in the z-domain
+equations, C1 came down to 16 units (about 1.8 pF effective) and C2, C3 went
+up (notes/core-ratios-loss-on-n1.md).
