@@ -1,5 +1,7 @@
-* cmfb: phase margin of the transconductor's common-mode feedback loop, on
-* the whole filter. The filter is wired here as circuits/bierot.spice wires
+* cmfb: common-mode feedback loop margin, whole filter
+
+* setup
+* The filter is wired here as circuits/bierot.spice wires
 * it, except that the CMFB amplifier's output (cmo) reaches the trim pair's
 * gates (cmi) through the two injections of benches/loopgain.ctl, so that cmo
 * keeps the trim gates as its load at AC.

@@ -1,4 +1,7 @@
-* Bench harness shared by the filter's decks (.included after the input sources).
+* common: bench harness of the filter decks
+
+* harness
+* .included by each filter deck after its input sources.
 * Supply ramped from 0 to {vdd} in 100 ns with rst_n low; rst_n released at
 * 153 ns, between clock edges; pd low. The 160 MHz clock comes through 50 ohm
 * with 100 ps edges; rst_n and pd through 1 kOhm. iref: 10 uA drawn from the

@@ -9,10 +9,11 @@ VINN in 0 SIN(0.2 -50m 1meg)
 .control
 set num_threads=1
 
-* loosen reltol above freezing
-* The kit's flip-flops stop with "timestep too small" at -40 C unless reltol is 1e-4;
-* at 27 C and 85 C reltol 1e-3 gives the same figures in half the time (notes/sim-speed.md).
-if $temp gt 0
+* loosen reltol when hot
+* The kit's flip-flops stop with "timestep too small" at -40 C, and on some mismatch
+* samples at 27 C, unless reltol is 1e-4; at 85 C reltol 1e-3 gives the same figures
+* in half the time (notes/sim-speed.md).
+if $temp gt 50
   option reltol=1e-3
 end
 

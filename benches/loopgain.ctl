@@ -1,5 +1,6 @@
-* loopgain: loop gain by two injections at a break (Middlebrook)
-*
+* loopgain: two-injection loop gain
+
+* use
 * The including deck breaks its loop with two elements named as here, sets the
 * variables lg_drive, lg_load (node names), lg_fstart and lg_fstop (Hz), and sets
 * the vector lg_go to 1 once its own operating-point checks pass:

@@ -1,5 +1,8 @@
-* noise: input-referred noise, 10 kHz to 5 MHz, from .noise: an estimate,
-* since the filter is clocked and ngspice has no periodic noise analysis. The
+* noise: input-referred noise estimate
+
+* estimate
+* 10 kHz to 5 MHz from .noise, an estimate because the filter is clocked and
+* ngspice has no periodic noise analysis. The
 * switches are held (rst_n low, one phase closed), so the estimate is taken at
 * n1, the transconductor's output, referred to the input pins: it holds the
 * transconductor's and the bias's noise, and leaves out the switches' kT/C

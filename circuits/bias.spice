@@ -1,5 +1,6 @@
-* bierot_bias: current-mirror bias cell and the filter nodes' common-mode reference.
-*
+* bierot_bias: bias mirrors and common-mode reference
+
+* pins and currents
 * iref    10 uA reference current flowing INTO this pin (from a source on vdd); taken by
 *         a cascoded NMOS reference and mirrored. No self-biasing, so no start-up state.
 * ib_gm   NMOS mirror output, sinks 10 uA out of the gm block's PMOS diode.

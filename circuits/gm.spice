@@ -1,5 +1,6 @@
 * bierot_gm: transconductor with common-mode feedback
-*
+
+* sign, Gm and current
 * n1p rises with inp. cmo is the CMFB amplifier's output and cmi the trim pair's
 * gates: the top ties them, a bench may break the loop there.
 * Gm = 1/(n*RS + 2/gm_pair) per side, n ~1.25 (pair bulk on vdd); n*RS is about 60 %

@@ -1,4 +1,6 @@
-* follower_dc: follower shift, current-source headroom and margin, gain
+* follower_dc: follower shift, headroom and knee margin
+
+* setup
 * The follower under test holds n3p at the top of the node range (0.38 V) and
 * drives the sampler's 1 pF a side; ib is a 10 uA sink (bierot_bias gives it in
 * the filter). The current source's knee is read from a second instance of the

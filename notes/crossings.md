@@ -8,8 +8,12 @@ specification's ranges allow, outside CI, by `make crossings`:
       --samples 0 -j 2 --out build/crossings
 
 benches/crossings.toml includes signoff/bierot.toml and adds the two hot
-crossings, so CI never runs it. Every figure is on the schematic. gm_dr1 ran
-last, with circuits/gm.spice as it stands in this tree.
+crossings, so CI never runs it. The blocks are schematic; where a bench
+loads a block with bierot_core (phases_tran), that is the extracted layout.
+The table is the last run of that command, with the cascoded transconductor
+and the phase drivers as they stand, plus the whole filter's function bench
+at the two hot crossings (`signoff sim benches/crossings.toml function
+--corner fast_hot_low_supply,hot_slow_passives --samples 0`, extracted core).
 
 | crossing | process | temp | vdd | passives |
 |---|---|---|---|---|
@@ -24,8 +28,8 @@ last, with circuits/gm.spice as it stands in this tree.
 |---|---|---|---|---|---|
 | core switch Ron at 0.38 V (kOhm) | 2 | 1.67 | 0.72 | 1.67 | 0.72 |
 | core switch Ron at 0.46 V (kOhm) | 2 where the range reaches | 4.94 | 1.11 | 4.94 | 1.11 |
-| phases non-overlap (ns) | 0.15 to 0.5 | 0.452 | 0.265 | 0.434 | 0.276 |
-| phases supply current (uA) | | 17.3 | 17.1 | 16.5 | 17.8 |
+| phases non-overlap (ns) | 0.15 to 0.5 | 0.482 | 0.289 | 0.472 | 0.295 |
+| phases supply current (uA) | | 31.9 | 32.0 | 31.1 | 32.8 |
 | follower shift at n3 = 0.38 V (V) | | 0.465 | 0.287 | 0.465 | 0.287 |
 | follower source headroom (V) | 0.18 | 0.235 | 0.413 | 0.235 | 0.413 |
 | follower source margin past its knee (V) | 0.05 | 0.084 | 0.248 | 0.084 | 0.248 |
@@ -35,10 +39,12 @@ last, with circuits/gm.spice as it stands in this tree.
 | bias supply current with iref (uA) | 40 | 33.9 | 33.9 | 33.9 | 33.9 |
 | bias reference cascode Vds against its vdss (V) | | 0.317 / 0.088 | 0.148 / 0.132 | 0.319 / 0.088 | 0.146 / 0.132 |
 | bias main device Vds against its vdss (V) | | 0.224 / 0.233 | 0.323 / 0.322 | 0.223 / 0.233 | 0.325 / 0.322 |
-| gm n1 common mode (V) | | 0.278 | 0.320 | 0.262 | 0.335 |
-| gm sinks' lowest drain voltage (kT/q) | 7 | 7.85 | 6.49 | 7.07 | 6.97 |
-| gm pair's lowest source-drain voltage (V) | | 0.272 | 0.085 | 0.289 | 0.069 |
-| gm closed-loop HD3, 200 mVppd (dBc) | | -58.5 | -42.5 | -54.9 | -43.0 |
+| gm n1 common mode (V) | | 0.280 | 0.335 | 0.263 | 0.350 |
+| gm sinks' lowest drain voltage (kT/q) | 7 | 7.97 | 6.95 | 7.13 | 7.47 |
+| gm pair's lowest source-drain voltage (V) | | 0.384 | 0.225 | 0.402 | 0.208 |
+| gm closed-loop HD3, 200 mVppd (dBc) | | -61.9 | -51.9 | -58.2 | -52.4 |
+| whole filter HD3, function bench (dBc) | -50 | -58.9 (sign-off corner) | -49.8 | -55.0 (sign-off corner) | -52.6 |
+| whole filter passband gain (dB) | 3 to 9 | 4.5 | 5.7 | 6.7 | 3.6 |
 
 The switch figures do not depend on the passives, nor the follower's, so
 those pairs of columns repeat. The node range reaches n1's common mode plus
@@ -58,12 +64,16 @@ holds within 0.05 %.
 
 ## Misses
 
-Every block of the core, the follower and the bias cell stays inside its
-budget at these crossings. The transconductor does not:
-- sink_headroom misses at fast_hot_low_supply (6.49 kT/q) and at
-  hot_slow_passives (6.97 kT/q), as at fast_hot, because the n1 common mode
-  sits under vcm_ref when hot;
-- the PMOS pair's source-drain voltage falls to 0.085 V and 0.069 V at the two
-  hot crossings at 1.08 V, and the block's HD3 to -42.5 and -43.0 dBc.
-Both are the transconductor's and are listed for it here, not mended. The two
-hot crossings are not rows of the sign-off.
+Every block of the core, the phases, the follower and the bias cell stays
+inside its budget at these crossings. The phases needed larger drivers once
+the drawn core's gate lines loaded them (notes/phases-nonoverlap-extracted.md).
+The transconductor does not, at ff, 85 C, 1.08 V (fast_hot_low_supply):
+- sink_headroom reads 6.95 kT/q against at least 7, as the n1 common mode
+  sits on vcm_ref (cm_err_mv -1.5) when hot;
+- the PMOS pair keeps 0.225 V at the top of the swing, and the whole filter's
+  transistor HD3 is -49.8 dBc, 0.2 dB past the specification's -50 (a row
+  that the model judges, at the sign-off corners).
+The window between the two is too narrow at 1.08 V when hot: the pair wants
+the top of n1 lower and the sinks want its bottom higher (design review
+R4.1). Not mended; listed in signoff/pending. At hot_slow_passives the
+passband gain is 3.6 dB, 0.6 dB over the function row's lower limit.

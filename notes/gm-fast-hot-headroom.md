@@ -74,3 +74,15 @@ better there because its 31.25 kOhm load does not follow cmim: in the filter,
 Req grows as cmim falls 10 %, so n1 swings +-0.113 V about 0.339 V (0.225 to
 0.451 V) where the block bench swings +-0.094 V. At cold_fast_passives the
 core and the follower add most of the HD3, outside this block.
+
+With the capacitors re-centred on the drawn core (24/5/5 units,
+notes/core-ratios-extracted.md), the same function bench on the extracted
+core (`signoff sim signoff/bierot.toml step tone30 function gm_dr1
+follower_dc bias_dc cmfb --corner tt,slow_cold,fast_hot,cold_fast_passives
+--samples 0`) gives hd3_dbc -57.9, -58.9, -52.1 and -55.0 dBc and gain_db
+5.1, 4.5, 5.7 and 6.7 dB: the larger C1 and the lower gain shrink the n1
+swing. The -53 dBc aim is still missed at fast_hot, by 0.9 dB, and at the
+crossing ff, 85 C, 1.08 V the filter gives -49.8 dBc (notes/crossings.md).
+Seven attempts are recorded above; the ways left are those of design review
+R4.1 (a sink stack in weaker inversion, so that the n1 common mode can sit
+lower when hot).

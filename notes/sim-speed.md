@@ -32,3 +32,9 @@ option) gave 4.9891 and 4.9934 MHz, peaking 0.1614 and 0.1420 dB, in about
 4.9888 MHz, peaking 0.1611 and 0.1413 dB, in 5.3 min each. seq_tran at
 1e-3 still stops at slow_cold ("timestep too small" at 0.242 us, node
 rst_n) and passes at cold_fast_passives, so the cold corners keep 1e-4.
+
+27 C back to 1e-4: at reltol 1e-3 the sign-off run on the drawn core lost
+step sample 2 and offset sample 5 at tt to "timestep too small" at rst_n
+(notes/sim-timestep-rst-n.md), so the decks loosen reltol only above 50 C,
+at fast_hot, where the sign-off run and the integration run both passed at
+1e-3. The 40 mismatch samples at tt run at 1e-4 again.
