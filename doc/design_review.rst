@@ -52,7 +52,8 @@ without mismatch.
      - 300 um^2 sinks give 2.7-3.7 mV alone.
      - major
      - Fixed sinks 496 um^2 a side under a cascode, trim devices 66 um^2.
-     - Row offset_sigma (30 fixed-seed samples, extracted).
+     - Row offset_sigma (30 fixed-seed samples, extracted): 1.31 mV in the
+       sign-off run, 1.06 mV with the first cut's transconductor.
    * - DR5 The switch PMOS never conducts; the core had no vdd
      - Nodes at 0.1-0.45 V leave the PMOS off; its wells were untied.
      - blocking

@@ -39,7 +39,49 @@ source follower per side buffers the last node into the ADC's sampler.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of commit
+18697d5, which ran `signoff run` on signoff/bierot.toml and signoff/core.toml
+(45 minutes in all on 8 cores) and wrote the two spec/table.md files
+copied here, the core's own row last. The whole-filter rows run with the drawn
+core extracted (C only) and the other blocks as their SPICE netlists with
+junction areas and estimated wire loads; signoff calls such a row "met on the
+schematic" because not every block is drawn. The project's own rows for the
+sinks and the follower come from block benches. "Where" is the corner of the
+worst figure; cold_fast_passives is the project's fourth corner. A row that
+reads "not measured" has no bench yet and stands in signoff/pending, so the
+filter's verdict was SIGNOFF OPEN, which is not a sign-off; the core's was
+SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9934 | MHz | tt | 4.9934 | 5.0797 | met on the schematic | extracted core, other blocks schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 43.006 | dB | cold_fast_passives | 43.006 | 44.698 | met on the schematic | extracted core, other blocks schematic |
+| passband peaking, from the step response | at most 0.5 | 0.21841 | dB | cold_fast_passives | 0.19453 | 0.21841 | met on the schematic | extracted core, other blocks schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.20795 | dB | tt sample 2 | 0.19792 | 0.20795 | met on the schematic | extracted core, other blocks schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 1.3103 | mV | tt, sigma of 30 samples | 1.3103 | 1.3103 | met on the schematic | extracted core, other blocks schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 |  | dBc |  |  |  | not measured | none yet |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.34073 | mW | tt | 0.34073 | 0.34073 | met on the schematic | extracted core, other blocks schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 |  | % |  |  |  | not measured | none yet |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 |  | dBc |  |  |  | not measured (stretch) | none yet |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 86.101 | uV rms | tt | 72.259 | 87.858 | measured on the schematic (stretch) | extracted core, other blocks schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.1055 | dB | tt | 5.1055 | 5.1055 | met on the schematic | extracted core, other blocks schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 4.5309 | dB | slow_cold | 4.5309 | 6.7053 | met on the schematic | extracted core, other blocks schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 65.407 | deg | tt | 65.407 | 67.257 | met on the schematic | extracted core, other blocks schematic |
+| self-checking RTL bench of the sequencer against its model: failed checks | at most 0 |  |  |  |  |  | not measured | none yet |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | none yet |
+| worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
+| worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | none yet |
+| routing and DRC violations left by the stock flow on the sequencer | at most 0 |  |  |  |  |  | not measured | none yet |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1306 | kT/q | cold_fast_passives | 7.1306 | 7.9661 | met on the schematic | schematic block |
+| follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.23451 | V | slow_cold | 0.23451 | 0.65196 | met on the schematic | schematic block |
+| follower current source's margin past its own knee (98 % of its saturated line) with n3 at the top of the node range, 0.38 V | at least 0.05 | 0.083946 | V | slow_cold | 0.083946 | 0.48751 | met on the schematic | schematic block |
+| -3 dB frequency of the core alone, driven as by the transconductor, into the follower | at least 4.6, at most 5.6 | 5.1178 | MHz | cold_fast_passives | 5.0934 | 5.1178 | met | extracted core alone |
+
+The specification's HD3 rows are the model's, which is not built. The
+function bench of the same run prints the transistors' HD3 (1 MHz,
+200 mVppd, extracted core): -58.0 dBc at tt, -59.0 dBc at slow_cold, -52.2 dBc at fast_hot, -55.1 dBc at cold_fast_passives. At the crossing ff, 85 C, 1.08 V,
+outside the sign-off's corners, it gives -49.8 dBc (notes/crossings.md).
+
 
 ## Two commands
 
