@@ -17,4 +17,5 @@ unchanged.
 
 Later: with the unit-capacitor core and the loss counted in the z-domain
 equations, C1 came down to 16 units (about 1.8 pF effective) and C2, C3 went
-up (notes/core-ratios-loss-on-n1.md).
+up (notes/core-ratios-loss-on-n1.md); on the drawn core with the cascoded sinks it is 24 units
+(notes/core-ratios-extracted.md).

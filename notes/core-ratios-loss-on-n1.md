@@ -51,3 +51,7 @@ With 16 units it gives, over 20 to 35 uS and an input pole of 21 to 30 MHz,
 4.98 to 5.09 MHz, 0.07 to 0.35 dB of peaking and 43.2 to 46.3 dB. Offset by
 those differences, the lowest f-3dB (35 uS, 21 MHz pole) comes to about
 4.9 MHz.
+
+Superseded: once the transconductor's sinks were cascoded (6.5-7.7 uS a
+side) and the core drawn, the counts became 24/5/5 (notes/core-ratios-extracted.md);
+the 16/9/8 split above is no longer drawn.
