@@ -1,7 +1,7 @@
 # bierot: build, simulate and test. Every target runs from this folder.
 #   make            build everything that is built from source (build/seq.spice, the core GDS)
 #   make deps       the Python packages the project imports (requirements.txt)
-#   make sim        the main job: the whole filter at the typical corner, printing its figures
+#   make sim        the main job: the whole filter at the typical corner, each bench's figures as it ends
 #   make test       the project's own tests (post scripts, netlister, loop-gain method)
 #   make signoff    the sign-off, whole (minutes); its last line is the verdict
 #   make blocks     each block's bench once at tt (design aids)
@@ -9,14 +9,17 @@
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make layout     the drawn core, build/gds/bierot_core.gds (KLayout and the kit's PCells)
 #   make layout-png its picture, doc/core_layout.png
-# model, flow and plots are later parts of the plan: they say so and fail.
+#   make model      the z-domain model from block simulations at every corner
+#   make sequencer  the sequencer's Icarus benches (failures, unknown_outputs)
+#   make flow       the stock OpenROAD flow on the sequencer, printing slack and violations
+#   make plots      the datasheet's curves, from the last sign-off run (build/signoff/bierot) and the model
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/bierot.toml
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 
-.PHONY: all deps seq sim test signoff blocks dr1 crossings model layout layout-png flow plots clean
+.PHONY: all deps seq sim test signoff blocks dr1 crossings model layout layout-png sequencer flow plots clean
 
 all: seq layout
 
@@ -29,7 +32,8 @@ build/seq.spice: rtl/seq.sv rtl/synth.tcl rtl/netlist_spice.py rtl/build.sh
 	bash rtl/build.sh
 
 sim: deps build/seq.spice
-	$(SIGNOFF) sim $(CONFIG) function step tone30 cmfb --corner tt --samples 0
+	for b in function step tone30 cmfb model; do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 
 test: deps build/seq.spice
 	$(PYTHON) -m pytest -q tests
@@ -58,8 +62,19 @@ layout:
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
 
-model flow plots:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+model: deps build/seq.spice
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot,cold_fast_passives --samples 0 -j 4
+
+# The Icarus benches of the sequencer; fails unless every figure is 0.
+sequencer:
+	bash benches/sequencer.sh --strict
+
+# The stock OpenROAD flow on the sequencer, in build/flow (about a minute).
+flow:
+	bash flow/run.sh
+
+plots: deps layout-png
+	$(PYTHON) doc/plots.py --run build/signoff/bierot --out doc
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,142 @@
+# bierot datasheet
+
+bierot is a third-order low-pass filter for the I/Q baseband of a low-power
+IoT receiver, on IHP SG13G2. It is passive: a transconductor turns the input
+into charge on the first node, and six rotating capacitors, switched at
+160 MHz, carry charge between three history capacitors per side. Each
+rotating capacitor crosses to the other side once a lap, which closes an
+inverting loop without an amplifier and gives the complex pole pair. The
+corner is set by the rotation rate and capacitor ratios, so it follows the
+clock across process. A PMOS source follower per side drives the ADC's
+sampler. You place one instance for I and one for Q.
+
+![drawn core](core_layout.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential input, 0.2 V common mode |
+| clk | input | 160 MHz rotation clock |
+| rst_n | input | low: the sequencer is held in state 0 (one phase closed); asserted at once, released on clk |
+| pd | input | high: power-down (clock gated, every switch open, bias branches cut) |
+| iref | input | 10 uA reference current into the pin |
+| outp, outn | output | buffered last node of each side, into a 1 pF sampler; outp rises with inp |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clock | 160 MHz, 100 ps edges, through 50 ohm |
+| input | at most 200 mVppd differential at 0.2 V common mode, through 100 ohm a side |
+| reference | 10 uA |
+| load | the ADC's sampler: a transmission gate and 1 pF a side, tracking half of each 40 MHz period |
+
+Hold rst_n low while the supply ramps, then release it. The sequencer
+reaches its one-hot rotation within six clocks from any state, so a glitch
+on clk does not leave it stuck.
+
+## Performance
+
+RESULTS_TABLE
+
+## Curves
+
+The magnitude response at each corner is the model's (lines), with the
+transistors' -3 dB frequency and 30 MHz rejection as points from the step and
+tone30 benches of the same run (extracted core).
+
+![magnitude](magnitude.png)
+
+The step response is the whole filter's on transistors at tt, with the core
+extracted, for a 40 mV differential input step.
+
+![step](step.png)
+
+HD3 against input amplitude is the model's at each corner (lines), with the
+transistors' HD3 at 200 mVppd from the function bench (points).
+
+![hd3](hd3.png)
+
+The offset histogram holds the 30 fixed-seed mismatch samples of the offset
+bench at tt.
+
+![offset](offset.png)
+
+The aliasing sweep is the model's at tt. A tone at k x 160 MHz +- f reaches
+the output at f. It is attenuated by the charge integration over each phase
+(a null at every multiple of 160 MHz), by the input pole and by the filter
+itself.
+
+![aliasing](aliasing.png)
+
+## HD3: model and transistors
+
+MODEL_HD3_TABLE
+
+## Power-down
+
+POWER_DOWN
+
+## Passband gain over corners
+
+GAIN_SPREAD
+
+## Changes from the ideal architecture
+
+The specification describes the ideal filter with four rotating 200 fF
+capacitors per side, C1 = C2 = 1 pF, C3 = 2 C1 C2 / (C1 + C2), a 6 dB
+passband gain and nodes at 0.2 V common mode. The built filter departs from it
+as follows.
+
+- **Six rotating capacitors and a six-state ring.** Three rotating capacitors
+  per side, six in all, move one position per clock through n1p, n2p, n3p,
+  n1n, n2n, n3n. A capacitor that leaves n3 of one side arrives at n1 of the
+  other, and that crossing is the inversion. A fourth, idle position per side
+  would add a period of loop delay, which costs about 1.5 dB of 30 MHz
+  rejection at equal peaking. The sequencer is a six-state one-hot ring
+  (s0 refilled with the NOR of s0 to s4) rather than the four-state counter
+  that the specification names.
+- **Node common mode rising with temperature.** The sinks' current falls
+  exponentially as their drain voltage nears zero, which is odd in the swing
+  and would give HD3 near -30 dBc at 0.2 V common mode. The bias cell makes
+  vcm_ref = 0.12 V + 7 kT/q, so the lowest excursion stays 7 kT/q above
+  ground at every temperature. The nodes sit at 0.26 to 0.34 V (model bench,
+  vcm_v).
+- **The loss on n1 and the ratio re-centre.** The transconductor's output
+  conductance loads n1 beside Req and damps the first pole. With the sinks
+  under a cascode it is 6.5 to 7.7 uS a side. The capacitors were re-centred
+  by ratio, not scaled together, because what rides on each rotating
+  capacitor does not scale: C1, C2 and C3 are 24, 5 and 5 units of one
+  7.7 um cmim (about 2.16, 0.45 and 0.45 pF drawn), and Cr is 2 units.
+- **Split sinks.** About 24 uA of each side's 30 uA sink current is a fixed
+  mirror outside the common-mode loop, and about 6 uA is a trim pair driven
+  by the CMFB. The fixed share sets the common mode at once after a supply
+  ramp, and the trim keeps the CMFB's node light, so the loop has 65 to 67
+  degrees of phase margin.
+- **Minimum PMOS switches.** The nodes sit below 0.5 V, where only the NMOS
+  of each transmission gate conducts. The PMOS half is kept at minimum size,
+  with its well on vdd, to balance the NMOS's charge injection.
+- **Input RC pole.** A 5 kOhm rppd per side and a differential cmim put a
+  pole near 25 MHz ahead of the pair, which adds about 2 dB of 30 MHz
+  rejection.
+
+## Plate parasitics
+
+PARASITICS
+
+## Verification
+
+Every figure on this page comes from one run of the project's CI, named in
+the performance section, unless its text names another command. The
+whole-filter rows run with the drawn core extracted (capacitance only) and
+the other blocks as their SPICE netlists with junction areas and estimated
+wire loads. Model figures come from the z-domain model (model/), whose
+parameters the model bench takes from block simulations at the same corner:
+the extracted core's node and rotating capacitances with every switch open,
+the transconductor's current over input and node voltage, its input pole,
+the switches' resistance and the follower's transfer curve. The curves are
+made by `make plots` (doc/plots.py) from that run's folders and the model.
