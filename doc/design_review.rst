@@ -38,8 +38,11 @@ without mismatch.
      - A gm curve at fixed v(n1) has no sink term.
      - major
      - gm_dr1 sweeps vid and v(n1) over each corner's node range.
-     - gm_dr1's grid now. The model and its test with a known sink tail are
-       not built (signoff/pending: model, hd3).
+     - The model bench takes I(vid, v(n1)) over each corner's node range
+       (benches/model/op.sp) and the model integrates it phase by phase;
+       tests/test_model.py checks a known sink tail against a quasi-static
+       reference. Row hd3 (model): -58.2, -60.2, -52.5, -56.3 dBc at tt,
+       slow_cold, fast_hot, cold_fast_passives in the sign-off run.
    * - DR3 Scaling every capacitor cannot re-centre the corner
      - ~20 fF riding on each rotating capacitor does not scale.
      - blocking
@@ -66,7 +69,8 @@ without mismatch.
      - s0 <= NOR(s0..s4); rst_n released on clk through two flops; pd gates
        the clock.
      - benches/blocks/seq_tran.sp; every filter deck starts from a supply ramp.
-       The Icarus bench from all 64 states is not built (signoff/pending).
+       rtl/tb_seq.sv from all 64 states, with seeded pd toggles and rst_n
+       released at eight offsets: row sequencer_bench, 0 failures.
    * - DR7 The stability bench's operating point was undetermined
      - .op may land on a mid-rail flop state.
      - major
@@ -104,8 +108,8 @@ without mismatch.
        the same gain), the fixed sinks' reference diode cascoded like them.
      - Function bench, extracted: -52.2 dBc at fast_hot, -55.1 at
        cold_fast_passives; the -53 dBc aim is missed at fast_hot after seven
-       recorded attempts (notes/gm-fast-hot-headroom.md). The hd3 row itself
-       is the model's (not built).
+       recorded attempts (notes/gm-fast-hot-headroom.md). Row hd3 (model):
+       -52.5 dBc at fast_hot.
    * - R3.3 CMFB phase margin read with the loop unloaded
      - The L/C break left cmo without the trim gates: 73.3 deg read, 60.8
        with the load kept.
@@ -131,8 +135,9 @@ without mismatch.
      - Follower source 160u/2u (knee 0.15-0.16 V); bias main units 0.5u/16u
        with 80u/1u cascodes; comments corrected.
      - Rows follower_headroom and follower_margin (knee read by the bench);
-       bias_dc prints the cascode's Vds and vdss. The power-down current from
-       a transient belongs to the datasheet (not written).
+       bias_dc prints the cascode's Vds and vdss. benches/pd_current.sp: in
+       power-down the supply draws 8.7 uA besides the 10 uA reference at tt
+       (doc/datasheet.md).
    * - R4.1 HD3 at the crossing ff, 85 C, 1.08 V
      - The pair keeps 0.21-0.23 V at 1.08 V, and the sinks 7 kT/q at the
        bottom leave too narrow a window for the hot swing.
@@ -147,8 +152,8 @@ without mismatch.
      - major
      - The re-centred capacitors lower the n1 swing; the model must take its
        curve at each corner's own n1 common mode.
-     - Function bench, extracted: -52.2 dBc at fast_hot. The model's bench is
-       not built.
+     - Function bench, extracted: -52.2 dBc at fast_hot. The model bench takes
+       its curve at each corner's own n1 common mode: -52.5 dBc there.
    * - R4.3 The n1 common-mode offset is not a design handle
      - n1 sits +16, +19, +0.5, +20 mV from vcm_ref at the four corners: the
        trim current over the loop's transconductance.

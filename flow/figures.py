@@ -89,8 +89,9 @@ def read(folder, name):
 # Reports read: 6_corner_slack.rpt (written by flow/corner_slack.tcl after the
 # final report, on the extracted parasitics), 5_route_drc.rpt (the detailed
 # router's last violations), 5_2_route.json in the logs (antenna check after
-# routing) and 6_drc_count.rpt (markers of the platform's KLayout DRC deck,
-# from `make drc`).
+# routing) and 6_drc_count.rpt (markers of the platform's KLayout DRC deck
+# on 6_filled.gds, from the `make drc` recipe that flow/run.sh runs after the
+# fill).
 def figures(reports, logs):
     """The flow's figures from its reports and logs folders."""
     slack = corner_slack(read(reports, "6_corner_slack.rpt"))

@@ -21,20 +21,44 @@ rm -rf "$WORK_HOME"
 mkdir -p "$WORK_HOME" "$HOME"
 log=$WORK_HOME/flow.log
 
-# Run synthesis to the final GDS, then the KLayout DRC
+# Run synthesis to the final GDS
 # The flow's `make lvs` is left out: the platform as installed has no LVS
 # deck, so it only writes "LVS not supported on this platform" and checks
 # nothing.
-echo "flow: running ORFS in build/flow (log build/flow/flow.log)"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$SEQ_ROOT/flow/config.mk" \
-        finish drc >"$log" 2>&1; then
-    echo "flow: ORFS failed; the end of its log follows" >&2
-    tail -n 30 "$log" >&2
+orfs() {
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$SEQ_ROOT/flow/config.mk" "$@" >>"$log" 2>&1
+}
+fail() {
+    echo "flow: $1 failed; the end of its log follows" >&2
+    tail -n 30 "$2" >&2
     exit 1
-fi
+}
+echo "flow: running ORFS in build/flow (log build/flow/flow.log)"
+orfs finish || fail ORFS "$log"
 echo "flow: ORFS finished after $((SECONDS - start)) s"
 
+# Fill the block's free area
+results=$WORK_HOME/results/ihp-sg13g2/seq/base
+python3 flow/fill.py "$results/6_final.gds" "$results/6_filled.gds"
+
+# Run the DRC recipe of the flow's `make drc` on the filled GDS
+# `make drc` itself is not used: 6_1_merged.gds depends on a phony target,
+# so every make call remerges it and copies it over the GDS that DRC reads,
+# which drops the fill.
+setting() {
+    make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$SEQ_ROOT/flow/config.mk" \
+        "print-$1" | sed -n "s/^$1: //p"
+}
+export KLAYOUT_CMD=${KLAYOUT_CMD:-$(setting KLAYOUT_CMD)}
+drc_deck=$(setting KLAYOUT_DRC_FILE)
+reports=$WORK_HOME/reports/ihp-sg13g2/seq/base
+echo "flow: running $(basename "$drc_deck") on 6_filled.gds"
+"$FLOW_HOME/scripts/klayout.sh" -zz -rd in_gds="$results/6_filled.gds" \
+    -rd report_file="$reports/6_drc.lyrdb" -r "$drc_deck" \
+    >"$WORK_HOME/logs/ihp-sg13g2/seq/base/6_drc.log" 2>&1 \
+    || fail "the KLayout DRC" "$WORK_HOME/logs/ihp-sg13g2/seq/base/6_drc.log"
+grep -c "<value>" "$reports/6_drc.lyrdb" >"$reports/6_drc_count.rpt" || [[ $? == 1 ]]
+
 # Print the figures from the reports (flow/figures.py says which)
-python3 flow/figures.py "$WORK_HOME/reports/ihp-sg13g2/seq/base" \
-    "$WORK_HOME/logs/ihp-sg13g2/seq/base"
+python3 flow/figures.py "$reports" "$WORK_HOME/logs/ihp-sg13g2/seq/base"
 echo "flow: done in $((SECONDS - start)) s"

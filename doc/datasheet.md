@@ -79,7 +79,14 @@ MODEL_HD3_TABLE
 
 ## Power-down
 
-POWER_DOWN
+With pd high the clock is gated ahead of the ring, en falls and every switch
+opens, and the bias cell cuts its branches. The 10 uA reference keeps
+flowing into iref, and the clock buffer ahead of the clock gate keeps
+toggling while clk runs. In a transient at tt with the clock running
+(`signoff sim signoff/bierot.toml pd_current --corner tt`, schematic blocks
+with the extracted core), the supply draws 8.7 uA besides the 10 uA
+reference in power-down, against 274 uA running. Releasing pd restarts the
+ring where it stopped.
 
 ## Passband gain over corners
 
@@ -126,7 +133,22 @@ as follows.
 
 ## Plate parasitics
 
-PARASITICS
+The core is drawn with common-centroid unit capacitors and dummies
+(layout/core.py) and extracted with capacitance only. At tt the core bench
+(`signoff sim signoff/core.toml core --corner tt`, with and without
+`--schematic`) reads the nodes' effective capacitances with every switch
+open:
+
+| node | schematic (fF) | extracted (fF) | added (fF) |
+|---|---|---|---|
+| C1 (with the transconductor's 189 fF) | 2371 | 2564 | 193 |
+| C2 | 469 | 578 | 109 |
+| C3 | 513 | 623 | 110 |
+| each Cr | 198.6 | 215.5 to 216.3 | 17 |
+
+The plate and wiring parasitics move the core's own corner from 5.28 to
+5.11 MHz (-3.2 %). The capacitor counts were set on the extracted core, so the
+whole filter's corner sits near 5.0 MHz with them.
 
 ## Verification
 

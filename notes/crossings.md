@@ -75,5 +75,8 @@ The transconductor does not, at ff, 85 C, 1.08 V (fast_hot_low_supply):
   that the model judges, at the sign-off corners).
 The window between the two is too narrow at 1.08 V when hot: the pair wants
 the top of n1 lower and the sinks want its bottom higher (design review
-R4.1). Not mended; listed in signoff/pending. At hot_slow_passives the
+R4.1). The model, from block simulations at the same crossing
+(`signoff sim benches/crossings.toml model --corner
+fast_hot_low_supply,hot_slow_passives --samples 0`), gives -50.3 dBc there and
+-53.3 dBc at hot_slow_passives. Not mended; listed in signoff/pending. At hot_slow_passives the
 passband gain is 3.6 dB, 0.6 dB over the function row's lower limit.
