@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Agreement bench: the model's f-3dB against the whole filter's step."""
 
-import json
 import math
 import os
 import re
@@ -90,17 +89,9 @@ def error_pct(model_mhz, transistor_mhz):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except KeyError as err:
-        print(f"agree_bench: error: {err.args[0]} is not set (run under signoff)", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, corner = model_bench.environment()
         _, params = model_bench.parameters(folder, header, netlist, corner)
-        path = os.path.join(folder, "params.json")
-        with open(path, "w", encoding="ascii") as f:
-            json.dump(params, f, indent=1)
+        path = model_bench.save(folder, params)
         import model
         model_bench.log("model figures")
         model_mhz = model.figures(model.load(path))["f3db_mhz"]

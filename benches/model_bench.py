@@ -215,6 +215,24 @@ def parameters(folder, header, netlist, corner):
     }
 
 
+def environment():
+    """The run folder, header, netlist and corner that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ.get("SIGNOFF_CORNER", ""))
+    except KeyError as err:
+        raise BenchError(f"{err.args[0]} is not set (run under signoff)") from None
+
+
+def save(folder, params):
+    """Write params.json in the run folder; its path."""
+    path = os.path.join(folder, "params.json")
+    with open(path, "w", encoding="ascii") as f:
+        json.dump(params, f, indent=1)
+    log(f"parameters in {path}")
+    return path
+
+
 def block_figures(params):
     """The parameters a designer reads beside the model's figures."""
     vid, vd, current = np.array(params["gm"]["vid_v"]), np.array(params["gm"]["vd_v"]), np.array(params["gm"]["i_a"])
@@ -243,25 +261,16 @@ def main(argv=None):
     parser.add_argument("--params-only", action="store_true", help="write params.json, run no model")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except KeyError as err:
-        print(f"model_bench: error: {err.args[0]} is not set (run under signoff)", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, corner = environment()
         vcm, params = parameters(folder, header, netlist, corner)
-        path = os.path.join(folder, "params.json")
-        with open(path, "w", encoding="ascii") as f:
-            json.dump(params, f, indent=1)
-        log(f"parameters in {path}")
+        path = save(folder, params)
         figures = {"vcm_v": vcm} | block_figures(params)
         if not args.params_only:
             sys.path.insert(0, ROOT)
             import model
             log("model figures")
             figures |= model.figures(model.load(path))
-    except (BenchError, OSError, subprocess.TimeoutExpired) as err:
+    except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as err:
         print(f"model_bench: error: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():
