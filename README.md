@@ -39,7 +39,51 @@ source follower per side buffers the last node into the ADC's sampler.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run: `.ci/run` on a clean clone of the
+commit that carries this page, which ran `signoff run` whole on
+signoff/bierot.toml and signoff/core.toml. The table is the former's
+spec/table.md. The whole-filter rows run
+with the drawn core extracted (C only) and the other blocks as their SPICE
+netlists with junction areas and estimated wire loads; signoff calls such a
+row "met on the schematic" because not every block is drawn. The hd3 rows
+are the z-domain model's, with parameters from block simulations at each
+corner; the sequencer's rows come from its Icarus benches and its OpenROAD
+flow. "Where" is the corner of the worst figure; cold_fast_passives is the
+project's fourth corner. The drawn core's own configuration
+(signoff/core.toml) passes DRC and LVS, and its row core_f3db reads 5.09 to
+5.12 MHz on the extracted core.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9934 | MHz | tt | 4.9934 | 5.0797 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 43.006 | dB | cold_fast_passives | 43.006 | 44.698 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.21841 | dB | cold_fast_passives | 0.19453 | 0.21841 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.20795 | dB | tt sample 2 | 0.19792 | 0.20795 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 1.3103 | mV | tt, sigma of 30 samples | 1.3103 | 1.3103 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -52.539 | dBc | fast_hot | -60.218 | -52.539 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.34073 | mW | tt | 0.34073 | 0.34073 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.18123 | % | tt | 0.18123 | 0.18123 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -52.539 | dBc | fast_hot | -60.218 | -52.539 | missed on the schematic (stretch) |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 86.101 | uV rms | tt | 72.259 | 87.858 | measured on the schematic (stretch) |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.1055 | dB | tt | 5.1055 | 5.1055 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 4.5309 | dB | slow_cold | 4.5309 | 6.7053 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 65.407 | deg | tt | 65.407 | 67.257 | met on the schematic |
+| self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 | 0.3462 | ns | tt | 0.3462 | 0.3462 | met |
+| worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 | 0.1118 | ns | tt | 0.1118 | 0.1118 | met |
+| routing and DRC violations left by the stock flow on the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1306 | kT/q | cold_fast_passives | 7.1306 | 7.9661 | met on the schematic |
+| follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.23451 | V | slow_cold | 0.23451 | 0.65196 | met on the schematic |
+| follower current source's margin past its own knee (98 % of its saturated line) with n3 at the top of the node range, 0.38 V | at least 0.05 | 0.083946 | V | slow_cold | 0.083946 | 0.48751 | met on the schematic |
+
+The function bench of the same run prints the transistors' HD3 (1 MHz,
+200 mVppd, extracted core) beside the model's: -58.0, -59.0, -52.2 and
+-55.1 dBc at tt, slow_cold, fast_hot and cold_fast_passives, against the
+model's -58.2, -60.2, -52.5 and -56.3 dBc. The model's f-3dB at tt is
+5.002 MHz against the transistors' 4.993 MHz. At the crossing ff, 85 C,
+1.08 V, outside the sign-off's corners, the transistors give -49.8 dBc and
+the model -50.3 dBc (notes/crossings.md, listed in signoff/pending).
 
 ## Two commands
 

@@ -41,7 +41,44 @@ on clk does not leave it stuck.
 
 ## Performance
 
-RESULTS_TABLE
+The figures below come from the CI run of the commit that carries this page:
+`.ci/run` in a clean clone, which runs `signoff run` whole on
+signoff/bierot.toml and signoff/core.toml. The curves come from the same
+figures. "Extracted" means
+the whole filter with the drawn core extracted (capacitance only) and the
+other blocks as SPICE netlists with junction areas and estimated wire loads;
+"model" means the z-domain model with parameters from block simulations at
+the same corner; "RTL" and "flow" are the sequencer's Icarus benches and its
+OpenROAD flow. Ranges run over the four corners tt, slow_cold, fast_hot and
+cold_fast_passives (ss, -40 C, 1.08 V with fast passives), unless the row
+names one corner.
+
+| quantity | limit | result | from |
+|---|---|---|---|
+| -3 dB frequency | 4.6 to 5.6 MHz | 4.99 to 5.08 MHz | extracted, step |
+| rejection at 30 MHz, re passband | at least 40 dB | 43.0 to 44.7 dB | extracted, tone30 |
+| passband peaking | at most 0.5 dB | 0.19 to 0.22 dB | extracted, step |
+| peaking under mismatch, 10 samples at tt | at most 0.5 dB | 0.21 dB worst | extracted, step |
+| input-referred offset sigma, 30 samples at tt | at most 4 mV | 1.31 mV | extracted, offset |
+| HD3, 1 MHz, 200 mVppd | at most -50 dBc | -60.2 to -52.5 dBc | model |
+| HD3 stretch aim | at most -60 dBc | missed at three corners (-52.5 dBc worst) | model |
+| power at tt, clock, sequencer and reference included | at most 1.1 mW | 0.34 mW | extracted, function |
+| model's -3 dB frequency against the transistors', tt | within 3 % | 0.18 % (5.002 against 4.993 MHz) | model and extracted |
+| passband gain at 1 MHz | 3 to 9 dB | 4.5 to 6.7 dB | extracted, function |
+| CMFB phase margin | at least 45 deg | 65.4 to 67.3 deg | extracted, cmfb |
+| input-referred noise, 10 kHz to 5 MHz (an estimate from .noise, switches held) | none | 72 to 88 uV rms | extracted, noise |
+| sequencer bench failures | 0 | 0 | RTL |
+| sequencer outputs unknown after reset | 0 | 0 | RTL |
+| sequencer slack, slow and fast Liberty, 5 % derate | at least 0 | 0.346 ns and 0.112 ns | flow |
+| routing and DRC violations of the sequencer block | 0 | 0 | flow |
+| sinks' lowest drain voltage | at least 7 kT/q | 7.13 to 7.97 kT/q | schematic, gm_dr1 |
+| follower source headroom, n3 at 0.38 V | at least 0.18 V | 0.23 to 0.65 V | schematic, follower_dc |
+| -3 dB frequency of the core alone | 4.6 to 5.6 MHz | 5.09 to 5.12 MHz | extracted core, core bench |
+
+The supply power is 0.29 to 0.40 mW over the corners (function bench). The
+one case listed as unmet lies outside the sign-off's corners: at ff, 85 C and
+1.08 V the whole filter's transistor HD3 is -49.8 dBc and the model's
+-50.3 dBc, against -50 (notes/crossings.md).
 
 ## Curves
 
@@ -75,7 +112,20 @@ itself.
 
 ## HD3: model and transistors
 
-MODEL_HD3_TABLE
+The model takes the transconductor's current over input and node voltage,
+the sinks' tail included, and solves the charge equations phase by phase. Its
+HD3 follows the transistors' within 1.2 dB at every corner (1 MHz,
+200 mVppd, the same run):
+
+| corner | model (dBc) | transistors, function bench (dBc) |
+|---|---|---|
+| tt | -58.2 | -58.0 |
+| slow_cold | -60.2 | -59.0 |
+| fast_hot | -52.5 | -52.2 |
+| cold_fast_passives | -56.3 | -55.1 |
+
+HD3 is worst when hot, where the node common mode is highest and the PMOS
+pair has the least source-drain voltage at the top of the swing.
 
 ## Power-down
 
@@ -90,7 +140,24 @@ ring where it stopped.
 
 ## Passband gain over corners
 
-GAIN_SPREAD
+The passband gain is Gm Req, less the share of n1's current that the
+transconductor's own output conductance takes, times the follower's gain
+(0.99). Gm follows the rppd degeneration and the pair's own transconductance,
+and Req = 1/(fr Cr) follows the cmim rotating capacitors. With fast passives
+at -40 C (cold_fast_passives) Gm is 14 % higher and Cr 8 % lower than at tt,
+so the gain is 1.6 dB higher. At slow_cold Cr is 8 % higher while the cold
+pair holds Gm, so the gain is 0.6 dB lower.
+
+| corner | Gm (uS, model bench) | Cr (fF, model bench) | gain (dB, function bench) |
+|---|---|---|---|
+| tt | 68.6 | 216 | 5.1 |
+| slow_cold | 69.5 | 234 | 4.5 |
+| fast_hot | 68.8 | 197 | 5.7 |
+| cold_fast_passives | 77.9 | 198 | 6.7 |
+
+The gain is under the ideal 6 dB at tt because the transconductor's output
+conductance shares n1's current with Req, and Gm was not raised to win it
+back, since that would cost HD3.
 
 ## Changes from the ideal architecture
 
@@ -128,8 +195,10 @@ as follows.
   of each transmission gate conducts. The PMOS half is kept at minimum size,
   with its well on vdd, to balance the NMOS's charge injection.
 - **Input RC pole.** A 5 kOhm rppd per side and a differential cmim put a
-  pole near 25 MHz ahead of the pair, which adds about 2 dB of 30 MHz
-  rejection.
+  pole near 25 MHz ahead of the pair. It adds 3.9 dB of 30 MHz rejection at
+  tt (`python3 -m model response --c1 2.558e-12 --c2 0.578e-12 --c3
+  0.623e-12 --cr 215.8e-15 --gout 6.46e-6`, with and without `--pole
+  24.8e6`: 40.0 against 43.9 dB).
 
 ## Plate parasitics
 
