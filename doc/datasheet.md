@@ -43,13 +43,13 @@ on clk does not leave it stuck.
 
 The figures below come from the CI run of the commit that carries this page:
 `.ci/run` in a clean clone, which runs `signoff run` whole on
-signoff/bierot.toml and signoff/core.toml. The curves come from the same
-figures. "Extracted" means
-the whole filter with the drawn core extracted (capacitance only) and the
-other blocks as SPICE netlists with junction areas and estimated wire loads;
-"model" means the z-domain model with parameters from block simulations at
-the same corner; "RTL" and "flow" are the sequencer's Icarus benches and its
-OpenROAD flow. Ranges run over the four corners tt, slow_cold, fast_hot and
+signoff/bierot.toml and signoff/core.toml. `make plots` drew the curves from
+that run's folders and the model. "Extracted" means the whole filter with the
+drawn core extracted (capacitance only) and the other blocks as SPICE
+netlists with junction areas and estimated wire loads. "Model" means the
+z-domain model with parameters from block simulations at the same corner.
+"RTL" and "flow" are the sequencer's Icarus benches and its OpenROAD flow.
+Ranges run over the four corners tt, slow_cold, fast_hot and
 cold_fast_passives (ss, -40 C, 1.08 V with fast passives), unless the row
 names one corner.
 
@@ -105,7 +105,7 @@ bench at tt.
 
 The aliasing sweep is the model's at tt. A tone at k x 160 MHz +- f reaches
 the output at f. It is attenuated by the charge integration over each phase
-(a null at every multiple of 160 MHz), by the input pole and by the filter
+(a notch at every multiple of 160 MHz), by the input pole and by the filter
 itself.
 
 ![aliasing](aliasing.png)
