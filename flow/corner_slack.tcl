@@ -1,7 +1,8 @@
 # Worst slack at each Liberty corner
-# Runs after the final report, with the routed design's extracted parasitics
-# loaded. Lines are written as report_worst_slack writes them, under a
-# "corner NAME" line; flow/figures.py reads them.
+
+# Write each corner's setup and hold slack
+# This runs after the final report, with the routed design's extracted
+# parasitics loaded. flow/figures.py reads the lines under each "corner NAME".
 set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
 foreach corner $::env(CORNERS) {
   puts $report "corner $corner"
