@@ -4,7 +4,7 @@
 #   make sim        the main job: the whole filter at the typical corner, each bench's figures as it ends
 #   make test       the project's own tests (post scripts, netlister, loop-gain method)
 #   make signoff    the sign-off, whole (minutes); its last line is the verdict
-#   make blocks     each block's bench once at tt (design aids)
+#   make blocks     each block's bench and the power-down transient once at tt (design aids)
 #   make dr1        the transconductor's output current against input and v(n1), at tt
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make layout     the drawn core, build/gds/bierot_core.gds (KLayout and the kit's PCells)
@@ -42,7 +42,7 @@ signoff: deps build/seq.spice
 	$(SIGNOFF) run $(CONFIG)
 
 blocks: build/seq.spice
-	for b in bias_dc gm_dr1 gm_cmfb tg_ron follower_dc phases_tran seq_tran; do \
+	for b in bias_dc gm_dr1 gm_cmfb tg_ron follower_dc phases_tran seq_tran pd_current; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
 dr1: build/seq.spice

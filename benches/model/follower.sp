@@ -1,7 +1,6 @@
 * model follower: one side's transfer from n3 into the sampler
-* n3p swept about the common mode, n3n held there; the bias cell feeds the
-* follower as in the filter.
 
+* bias cell and follower as in the filter
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vpd pd 0 0
@@ -10,6 +9,7 @@ Rgm ibg vdd 1
 Xfol vdd 0 n3p n3n ibf outp outn bierot_follower
 Xclp outp 0 cap_cmim w=25.8u l=25.8u
 Xcln outn 0 cap_cmim w=25.8u l=25.8u
+* sweep n3p about the common mode, n3n held there
 Vdev dev 0 0
 Bn3p n3p 0 v = {vcm} + v(dev)
 Vn3n n3n 0 {vcm}

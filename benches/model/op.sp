@@ -1,7 +1,6 @@
 * model op: node capacitances, input pole and transconductor table
-* The bias cell, transconductor, core and follower as in the filter, with
-* every switch of the core open (p low, pb high).
 
+* blocks as in the filter, every core switch open
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vpd pd 0 0
@@ -14,7 +13,7 @@ Xcln outn 0 cap_cmim w=25.8u l=25.8u
 Vp p 0 0
 Vpb pb 0 {vdd}
 
-* input: vid about 0.2 V through 100 ohm a side
+* input: vid about 0.2 V common mode, 100 ohm a side
 Vvid vid 0 dc 0 ac 1
 Vicm icm 0 0.2
 Eip ip icm vid 0 0.5

@@ -1,7 +1,8 @@
 * model phases: the switches' open gap at each phase boundary
-* The phase drivers load the core as in the filter; the one-hot states come
-* from bench sources with 50 ps edges, as the kit's flip-flops give.
 
+* phase drivers into the core
+* The one-hot states come from bench sources with 50 ps edges, as the kit's
+* flip-flops give.
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vs0 s0 0 PULSE(0 {vdd} 0n 50p 50p 6.2n 37.5n)

@@ -1,13 +1,13 @@
 * model ron: one core switch's resistance over the node range
-* Phase 0 closed (p0 high, pb0 low), so r0 sits on n1p. A 1 mV drop from n1p
-* to r0 at each node voltage gives the switch's resistance there.
 
+* phase 0 closed, so r0 sits on n1p
 Vdd vdd 0 {vdd}
 Vp0 p0 0 {vdd}
 Vpb0 pb0 0 0
 Vp p 0 0
 Vpb pb 0 {vdd}
 Xcore vdd 0 p0 p p p p p pb0 pb pb pb pb pb n1p n1n n3p n3n bierot_core
+* drop 1 mV from n1p to r0 at each node voltage
 Vdev dev 0 0
 Bnode node 0 v = {vcm} + v(dev)
 Bcap cap 0 v = {vcm} + v(dev) - 1m
