@@ -21,8 +21,10 @@ RINP ip inp 100
 RINN in inn 100
 XDUT vdd 0 inp inn clk rst_n pd iref outp outn bierot
 * the ADC's sampler, one per side: tracks for 12.5 ns of each 25 ns
-VTRK trk 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
-VTRKB trkb 0 PULSE({vdd} 0 1n 100p 100p 12.4n 25n)
+* It holds 0.5 ns after a clk rising edge, where the output has settled and the
+* phases have not yet moved (function bench, held_error_mv).
+VTRK trk 0 PULSE(0 {vdd} 0.45n 100p 100p 12.4n 25n)
+VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
 XSNP outp trk sp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSPP outp trkb sp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCSP sp 0 cap_cmim w=25.8u l=25.8u

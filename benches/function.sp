@@ -9,16 +9,15 @@ VINN in 0 SIN(0.2 -50m 1meg)
 .control
 set num_threads=1
 
-* loosen reltol when hot
-* The kit's flip-flops stop with "timestep too small" at -40 C, and on some mismatch
-* samples at 27 C, unless reltol is 1e-4; at 85 C reltol 1e-3 gives the same figures
-* in half the time (notes/sim-speed.md).
-if $temp gt 50
-  option reltol=1e-3
-end
+* loosen reltol, keep the charge floor
+* The default chgtol (10 fC) is more than a flip-flop's inner node moves, so at reltol
+* 1e-3 the step across a latch flip grew to 100 ps and a Newton step that diverged there
+* stalled the run. With chgtol at 1 fC those flips are resolved as at reltol 1e-4
+* (notes/sim-timestep-rst-n.md).
+option reltol=1e-3 chgtol=1e-15
 
 * run from the supply ramp, clock and sequencer running
-save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vvdd)
+save v(inp) v(inn) v(outp) v(outn) v(sp) v(sn) v(vdd) i(vvdd)
 tran 0.25n 1.8u
 
 * supply power over the coherent window, reference and clocking included
@@ -27,9 +26,9 @@ meas tran supply_mean avg supply_w from=0.8u to=1.8u
 let power_mw = supply_mean*1e3
 echo "power_mw = $&power_mw"
 
-* hand the window 0.8-1.8 us to benches/function_post.py
+* hand the window 0.8-1.8 us and the sampler to benches/function_post.py
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(inp) v(inn) v(outp) v(outn)
+wrdata function.dat v(inp) v(inn) v(outp) v(outn) v(sp) v(sn)
 .endc
 .end

@@ -28,9 +28,15 @@ XCSN sn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
-if $temp gt 50
-  option reltol=1e-3
-end
+
+* loosen reltol, keep the charge floor
+* The default chgtol (10 fC) is more than a flip-flop's inner node moves, so at reltol
+* 1e-3 the step across a latch flip grew to 100 ps and a Newton step that diverged there
+* stalled the run. With chgtol at 1 fC those flips are resolved as at reltol 1e-4
+* (notes/sim-timestep-rst-n.md).
+option reltol=1e-3 chgtol=1e-15
+
+* run with the clock going, then in power-down
 save v(vdd) i(vvdd) i(iref)
 tran 0.25n 1.2u
 

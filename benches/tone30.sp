@@ -16,13 +16,12 @@ VINNT int 0 SIN(0.2 -25m 30meg 1050n)
 .control
 set num_threads=1
 
-* loosen reltol when hot
-* The kit's flip-flops stop with "timestep too small" at -40 C, and on some mismatch
-* samples at 27 C, unless reltol is 1e-4; at 85 C reltol 1e-3 gives the same figures
-* in half the time (notes/sim-speed.md).
-if $temp gt 50
-  option reltol=1e-3
-end
+* loosen reltol, keep the charge floor
+* The default chgtol (10 fC) is more than a flip-flop's inner node moves, so at reltol
+* 1e-3 the step across a latch flip grew to 100 ps and a Newton step that diverged there
+* stalled the run. With chgtol at 1 fC those flips are resolved as at reltol 1e-4
+* (notes/sim-timestep-rst-n.md).
+option reltol=1e-3 chgtol=1e-15
 
 * run, then hand tone30.dat to benches/tone30_post.py
 save v(inp) v(inn) v(outp) v(outn)

@@ -6,12 +6,13 @@
 * ib_gm   NMOS mirror output, sinks 10 uA out of the gm block's PMOS diode.
 * ib_fol  NMOS mirror output, sinks 10 uA out of the follower's PMOS diode (~vdd-0.5 V).
 * vcm_ref n-node common-mode reference, rising with temperature (design review DR1):
-*         0.12 V + 7 kT/q, about 0.26 / 0.30 / 0.34 V at -40 / 27 / 85 C. It drives one gate.
+*         at least 0.12 V + 7.1 kT/q at every corner, about 0.29 / 0.33 / 0.36 V at
+*         slow_cold / tt / fast_hot. It drives one gate.
 *         vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2): a constant part from a mirrored current
 *         in rppd (V0) and two stacked weak-inversion source-follower stages whose
 *         follower runs at about 1/16 of its diode's current density. `signoff sim
 *         signoff/bierot.toml bias_dc --corner tt,slow_cold,fast_hot,cold_fast_passives
-*         --samples 0` (schematic) gives 0.303, 0.261, 0.343 and 0.243 V.
+*         --samples 0` (schematic) gives 0.325, 0.287, 0.362 and 0.263 V.
 * pd      high: every branch off, all outputs at zero current; the reference current is
 *         then dumped to vss through MSWR, and vcm_ref is pulled to vss.
 * Current in operation: iref 10 + ib_gm 10 + ib_fol 10 + 4 (reference chain) = 34 uA.
@@ -78,8 +79,11 @@ XMP1 g1 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMP2 g2 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- vcm_ref: constant part plus two PTAT stages -----------------------------
-* R0: V0 = 1 uA * 106 kOhm = 0.106 V at tt, rppd so that it follows the other rppd (+-10%)
-XR0 v0 vss vss rppd w=0.5u l=206u
+* R0: V0 = 1 uA * 133 kOhm = 0.133 V at tt, rppd so that it follows the other rppd (+-10%).
+* Sized for cold_fast_passives, where V0 is 10 % low: at 106 kOhm vcm_ref was 0.243 V
+* there and left the transconductor's sinks 6.1 kT/q with n1 on vcm_ref
+* (notes/gm-fold-cm-reference.md).
+XR0 v0 vss vss rppd w=0.5u l=257u
 * stage 1 diode: 1 uA in w/l=12 (2 fingers of 12 um), weak inversion (IC about 0.1)
 XMD1 g1 g1 v0 vss sg13_lv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * stage 1 follower: 0.5 uA in w/l=96 (16 of the same fingers): density 1/16 of the diode,

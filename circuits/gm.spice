@@ -1,102 +1,142 @@
-* bierot_gm: transconductor with common-mode feedback
+* bierot_gm: folded transconductor with common-mode feedback
 
 * sign, Gm and current
-* n1p rises with inp. cmo is the CMFB amplifier's output and cmi the trim pair's
-* gates: the top ties them, a bench may break the loop there.
-* Gm = 1/(n*RS + 2/gm_pair) per side, n ~1.25 (pair bulk on vdd); n*RS is about 60 %
-* of 1/Gm, so Gm follows rppd. The figures in this file are schematic, from
-* `signoff sim signoff/bierot.toml gm_dr1 gm_cmfb --corner tt,slow_cold,fast_hot,cold_fast_passives --samples 0`:
-* Gm 68.7, 69.5, 69.1 and 78.0 uS at tt, slow_cold, fast_hot and cold_fast_passives,
-* output conductance 6.5-7.7 uS a side, closed-loop HD3 -59.5, -61.9, -54.3 and
-* -58.3 dBc at 200 mVppd, CMFB loop gain 23-25.5 dB with 65-67 degrees of margin.
-* Current: ib 10 + tails 2 x 30 + sink reference 7.5 + cascode bias 2.5 + CMFB 20 = 100 uA.
-* PMOS mirror unit: w=4.8u l=2u, 2.5 uA.
+* n1p rises with inp. Each pair device drains into a fold node (xp, xn) held by
+* NMOS sinks; the NMOS cascodes carry the signal up to n1, which cascoded PMOS
+* sources feed from vdd. cmo is the CMFB amplifier's output and cmi the trim
+* pair's gates: the top ties them, a bench may break the loop there.
+* Gm = 1/(n*RS + 2/gm_pair) per side. RS makes up most of 1/Gm, so Gm follows rppd.
+* Schematic figures from
+* `signoff sim signoff/bierot.toml gm_dr1 gm_cmfb --corner tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`
+* and `signoff sim benches/crossings.toml gm_dr1 gm_cmfb --corner hot_slow_passives --samples 0`:
+* Gm 70.8, 68.1, 74.5, 80.6, 73.9 and 62.8 uS (tt, slow_cold, fast_hot,
+* cold_fast_passives, fast_hot_low_supply, hot_slow_passives), output conductance
+* 1.3-2.8 uS a side, fold share 0.5-0.8 %, closed-loop HD3 -67.9, -71.2, -64.9,
+* -63.0, -64.4 and -69.0 dBc at 200 mVppd, n1 CM within 1.7 mV of vcm_ref, CMFB
+* margin 59-69 degrees.
+* Current: ib 10 + tails 2 x 37.5 + sources 2 x 17.5 + boosters 2 x 5 + sink
+* reference 10 + cascode biases 2 x 2.5 + CMFB 20 = 165 uA.
+* PMOS mirror unit: w=4.8u l=2u, 2.5 uA. Sink unit: w=11u l=4u, 2.5 uA.
 
 .subckt bierot_gm vdd vss inp inn ib vcm_ref n1p n1n cmo cmi
 
 * ---- input RC pole ----------------------------------------------------------------
 * 5 kOhm rppd per side; the differential cmim is split into two anti-parallel halves
 * so that each side carries one bottom plate. With the pair's gates the pole sits at
-* 24.7 MHz at tt, 22.1 at slow_cold and 27.9 at fast_hot (gm_dr1, input_pole_mhz).
+* 23.8 MHz at tt, 20.4 at slow_cold and 28.3 at fast_hot (gm_dr1, input_pole_mhz).
+* 13 um plates, up from 11.2 um, make up for the smaller gate of the w/l=400 pair.
 XRIP inp inpf vss rppd w=1u l=19.2u
 XRIN inn innf vss rppd w=1u l=19.2u
-XCIA inpf innf cap_cmim w=11.2u l=11.2u
-XCIB innf inpf cap_cmim w=11.2u l=11.2u
+XCIA inpf innf cap_cmim w=13u l=13u
+XCIB innf inpf cap_cmim w=13u l=13u
 
 * ---- PMOS bias mirror ---------------------------------------------------------------
 * diode, 4 units, fed 10 uA by the bias cell
 XMPB ib ib vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
-* split tails, 12 units = 30 uA per side, the budget's largest: the pair's HD3 falls
-* as (Gm/I)^3
-XMTP sp ib vdd vdd sg13_lv_pmos w=57.6u l=2u ng=12 as=12.38p ad=10.94p ps=72.36u pd=62.16u
-XMTN sn ib vdd vdd sg13_lv_pmos w=57.6u l=2u ng=12 as=12.38p ad=10.94p ps=72.36u pd=62.16u
 
-* ---- degenerated input pair -------------------------------------------------------
-* Each side drains into the opposite n1 node, so n1p rises with inp.
-* w/l=25 puts the pair in moderate inversion on purpose: its sources then sit
-* higher, and at fast_hot the drain at the top of the swing keeps 0.26 V of
-* source-drain voltage. A weak-inversion pair (w/l=400) left 0.11 V there
-* (notes/gm-fast-hot-headroom.md).
-XMIP n1n inpf sp vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-XMIN n1p innf sn vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-* degeneration, 6.9 kOhm rppd
-XRS sp sn vss rppd w=1u l=27u
+* ---- pair, tails and degeneration ---------------------------------------------------
+* This group alone is sliced for the bandwidth modes; nothing else runs into it.
+* split tails, 15 units = 37.5 uA per side, a quarter more than before the fold
+XMTP sp ib vdd vdd sg13_lv_pmos w=72u l=2u ng=15 as=14.4p ad=14.4p ps=82.8u pd=82.8u
+XMTN sn ib vdd vdd sg13_lv_pmos w=72u l=2u ng=15 as=14.4p ad=14.4p ps=82.8u pd=82.8u
+* w/l=400 at 0.5 um puts the pair near weak inversion, so most of 1/Gm is RS. Its
+* own current reads -65.5 to -68.5 dBc along gm_dr1's trajectory at tt,
+* cold_fast_passives and fast_hot_low_supply. The gate area stays that of the
+* earlier 50u/2u pair. The drains sit on the fold nodes, at least 0.41 V below the
+* sources.
+XMIP xn inpf sp vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+XMIN xp innf sn vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* degeneration, 10.4 kOhm rppd
+XRS sp sn vss rppd w=1u l=40u
 
 * ---- cascode bias -------------------------------------------------------------------
-* One unit into a narrow diode puts ncas about 3 kT/q above the cascodes' own Vgs,
-* so every bottom device below a cascode sits at ~3 kT/q (PTAT) at every corner and
-* each cascode keeps 4.0-5.2 kT/q at the lowest node excursion (gm_dr1,
-* casc_vds_min_ut).
+* One unit into a narrow diode sets ncas, and with it the fold nodes at 3.7-4.1 kT/q
+* (through MSDK and the boosters), which leaves the n1 cascodes 3.1-4.7 kT/q at the
+* lowest node excursion (gm_dr1, fold_vds_ut and casc_vds_min_ut). A lower fold
+* node raises the sinks' output conductance, through which the boosters' noise
+* reaches n1 (notes/gm-fold-booster-noise.md).
 XMRK ncas ib vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-XMKB ncas ncas vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMKB ncas ncas vss vss sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* One sink unit through a narrow PMOS diode: pcas holds the PMOS sources at
+* 0.24-0.31 V of source-drain voltage, so their cascodes keep at least 0.28 V at the
+* top of the range at 1.08 V and 85 C (gm_dr1, src_vsd_v and src_casc_vsd_min_v).
+* At l=8u the sources took 0.5 V and left their cascodes 0.10 V there.
+XMUR xur sref vss vss sg13_lv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+XMURK pcas ncas xur vss sg13_lv_nmos w=14u l=1u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMUB pcas pcas vdd vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- sinks: fixed share ---------------------------------------------------------------
-* About 24 uA of each side's 30 uA is a fixed mirror, outside the CMFB loop, so the
-* n nodes' common mode starts at once after a supply ramp; the trim pair carries
-* the other 6 uA at balance (operating point of gm_dr1's closed loop, tt).
-* The reference diode is wide-swing cascoded like the outputs, so its bottom device
-* sits at the outputs' drain voltage and the mirror ratio holds at every corner. A
-* plain diode sits at its own Vgs instead, which falls as the temperature rises.
-XMRF sref ib vdd vdd sg13_lv_pmos w=14.4u l=2u ng=3 as=3.456p ad=3.456p ps=20.64u pd=20.64u
+* ---- fold sinks: fixed share ----------------------------------------------------------
+* 30 of each side's 55 uA is a fixed mirror, outside the CMFB loop, so the fold
+* nodes' level is set at once after a supply ramp (notes/gm-cmfb-slow-path.md).
+* The reference diode is wide-swing cascoded; the boosters hold each fold node at
+* the reference's own drain voltage xsd, so the ratio holds at every corner.
+XMRF sref ib vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 XMSD xsd sref vss vss sg13_lv_nmos w=44u l=4u ng=4 as=11.66p ad=8.36p ps=68.12u pd=45.52u
-XMSDK sref ncas xsd vss sg13_lv_nmos w=25u l=1u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u
-* 11 fingers of 11.3 um / 4 um, 2.8 x MSD, 496 um^2 each. At l=8u the sinks' gates
-* held sref too long after a supply ramp (notes/gm-cmfb-slow-path.md).
-XMSP xp sref vss vss sg13_lv_nmos w=124u l=4u ng=11 as=25.25p ad=25.25p ps=139.8u pd=139.8u
-XMSN xn sref vss vss sg13_lv_nmos w=124u l=4u ng=11 as=25.25p ad=25.25p ps=139.8u pd=139.8u
+XMSDK sref ncas xsd vss sg13_lv_nmos w=57u l=1u ng=6 as=13.68p ad=10.83p ps=78.88u pd=59.28u
+* 12 units each
+XMSP xp sref vss vss sg13_lv_nmos w=132u l=4u ng=12 as=28.38p ad=25.08p ps=159.2u pd=136.6u
+XMSN xn sref vss vss sg13_lv_nmos w=132u l=4u ng=12 as=28.38p ad=25.08p ps=159.2u pd=136.6u
 
-* ---- sinks: CMFB trim pair --------------------------------------------------------------
-* 1.5 x MCL2; l=1u keeps the gate load on cmo small (the loop's second pole), which
-* the cascode makes possible: the trim's own output conductance no longer reaches n1
-XMRP xp cmi vss vss sg13_lv_nmos w=66u l=1u ng=12 as=14.19p ad=12.54p ps=82.16u pd=70.56u
-XMRN xn cmi vss vss sg13_lv_nmos w=66u l=1u ng=12 as=14.19p ad=12.54p ps=82.16u pd=70.56u
+* ---- fold sinks: CMFB trim pair --------------------------------------------------------
+* 2.4 x MCL2, 24 uA at balance: tails plus sources less the fixed share, less 1 uA
+* that centres the n1 CM on vcm_ref over the corners (-0.8 to +1.6 mV, gm_dr1,
+* cm_err_mv). The trim pair is the loop's only path, and its ratio sets the loop's
+* transconductance. l=1u keeps the gate load on cmo small (the loop's second pole).
+XMRP xp cmi vss vss sg13_lv_nmos w=105.8u l=1u ng=19 as=20.94p ad=20.94p ps=118.9u pd=118.9u
+XMRN xn cmi vss vss sg13_lv_nmos w=105.8u l=1u ng=19 as=20.94p ad=20.94p ps=118.9u pd=118.9u
 
-* ---- sink cascodes -------------------------------------------------------------------
-* They take the sinks' output conductance off n1: gout falls from ~27 uS to 6.5-7.7 uS
-* per side, which lowers the Gm that the passband gain needs and so the pair's HD3.
-XMKP n1p ncas xp vss sg13_lv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XMKN n1n ncas xn vss sg13_lv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* ---- NMOS cascodes -------------------------------------------------------------------
+* 17.5 uA at rest, about 2.5 x the peak signal current of 7 uA at 200 mVppd. Short and
+* narrow for a small gate: the boosters must drive it at 1 MHz.
+XMKP n1p gkp xp vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+XMKN n1n gkn xn vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+
+* ---- cascode boosters ---------------------------------------------------------------
+* Each booster holds its fold node on xsd by driving its cascode's gate. Without them
+* the fold node moves with the cascode current and with v(n1), its sinks took 10-22 %
+* of the signal current and HD3 read -54 to -61 dBc at tt
+* (notes/gm-fold-share-distortion.md). PMOS inputs, because the fold sits at 0.1 V.
+* tail, 2 units = 5 uA; one unit left the booster too slow at 1 MHz
+* input pair 40u/2u in weak inversion and NMOS mirror load 4u/4u, large for low
+* flicker noise
+XMBTP btp ib vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+XMBAP gkp xp btp vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMBRP bdp xsd btp vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMBDP bdp bdp vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBLP gkp bdp vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBTN btn ib vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+XMBAN gkn xn btn vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMBRN bdn xsd btn vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMBDN bdn bdn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBLN gkn bdn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ---- PMOS sources -------------------------------------------------------------------
+* 7 units = 17.5 uA per side, under weak-inversion cascodes that keep them off n1
+XMUP up ib vdd vdd sg13_lv_pmos w=33.6u l=2u ng=7 as=7.104p ad=7.104p ps=41.36u pd=41.36u
+XMUN un ib vdd vdd sg13_lv_pmos w=33.6u l=2u ng=7 as=7.104p ad=7.104p ps=41.36u pd=41.36u
+XMUKP n1p pcas up vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMUKN n1n pcas un vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * ---- common-mode feedback --------------------------------------------------------------
 * sense: two rhigh of 500 kOhm, 1 MOhm across the n1 pair
 XRSP n1p cm vss rhigh w=0.5u l=183.5u
 XRSN n1n cm vss rhigh w=0.5u l=183.5u
-* 40 fF across each sense resistor cancels the pole of 250 kOhm with the amplifier's
-* gate; adds 20 fF across n1
-XCSP n1p cm cap_cmim w=5.1u l=5.1u
-XCSN n1n cm cap_cmim w=5.1u l=5.1u
+* About 80 fF across each sense resistor. With MC1's gate on cm the sense is a lag
+* from about 3 to 4 MHz; 40 fF there left 45 degrees of margin at fast_hot
+* (notes/gm-fold-cmfb-margin.md). Together they put 40 fF across n1.
+XCSP n1p cm cap_cmim w=7.2u l=7.2u
+XCSN n1n cm cap_cmim w=7.2u l=7.2u
 * amplifier tail, 8 units = 20 uA
 XMCT ct ib vdd vdd sg13_lv_pmos w=38.4u l=2u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
-* The n1 CM is set 1-20 mV above vcm_ref on purpose, because vcm_ref alone
-* leaves the sinks less than 7 kT/q at cold_fast_passives (0.245 V). Two parts make
-* the offset: MC2 a quarter as wide as MC1 (the ratio on vcm_ref's side, so that
-* the cm node's gate load stays MC1's), and the plain diode MCL2, whose drain sits
-* at its own Vgs above the trim pair's 3 kT/q and so gains most when cold.
-XMC1 ca cm ct vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMC2 cmo vcm_ref ct vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* diode loads; MCL2 is the trim pair's reference
-XMCL1 ca ca vss vss sg13_lv_nmos w=44u l=1u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u
-XMCL2 cmo cmo vss vss sg13_lv_nmos w=44u l=1u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u
+* matched pair, 16u/0.5u for a small gate on cm
+XMC1 ca cm ct vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMC2 cmo vcm_ref ct vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* Both loads are wide-swing cascoded diodes like the sink reference, so MCL2's
+* main device sits at the trim pair's drain voltage and the mirror holds.
+XMCL1 xca ca vss vss sg13_lv_nmos w=44u l=1u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u
+XMCL1K ca ncas xca vss sg13_lv_nmos w=57u l=1u ng=6 as=13.68p ad=10.83p ps=78.88u pd=59.28u
+XMCL2 xcl cmo vss vss sg13_lv_nmos w=44u l=1u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u
+XMCL2K cmo ncas xcl vss sg13_lv_nmos w=57u l=1u ng=6 as=13.68p ad=10.83p ps=78.88u pd=59.28u
 
 * ---- estimated wire loads ---------------------------------------------------
 XCW1 inp vss cparasitic c=2f
@@ -119,4 +159,14 @@ XCW18 xp vss cparasitic c=3f
 XCW19 xn vss cparasitic c=3f
 XCW20 ncas vss cparasitic c=3f
 XCW21 xsd vss cparasitic c=2f
+XCW22 up vss cparasitic c=2f
+XCW23 un vss cparasitic c=2f
+XCW24 pcas vss cparasitic c=2f
+XCW25 xcl vss cparasitic c=2f
+XCW26 gkp vss cparasitic c=2f
+XCW27 gkn vss cparasitic c=2f
+XCW28 btp vss cparasitic c=2f
+XCW29 btn vss cparasitic c=2f
+XCW30 bdp vss cparasitic c=2f
+XCW31 bdn vss cparasitic c=2f
 .ends bierot_gm

@@ -1,8 +1,14 @@
 """z-domain charge-balance model of bierot"""
 
-import numpy as np
+import os
 
-from . import linear, transient
+# One BLAS thread, set before numpy loads OpenBLAS: `python3 -m model` imports this
+# package before __main__ runs, and benches run side by side on shared cores.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+from . import linear, transient  # noqa: E402
 from .params import Curves, Params, ParamsError, Ring, SmallSignal, load
 
 __all__ = ["Curves", "Params", "ParamsError", "Ring", "SmallSignal", "load", "response",

@@ -2,14 +2,11 @@
 
 import argparse
 import math
-import os
 import sys
 
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-from . import figures, linear, load  # noqa: E402
-from .params import ParamsError, Ring, SmallSignal  # noqa: E402
-from .curves import TableRangeError  # noqa: E402
+from . import figures, linear, load
+from .params import ParamsError, Ring, SmallSignal
+from .curves import TableRangeError
 
 
 def log(message):

@@ -419,3 +419,27 @@ def test_response_command_fails_on_bad_arguments(args):
     result = run_model("response", *args)
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
+
+
+BLAS_THREADS = """
+import ctypes
+import model
+names = ("scipy_openblas_get_num_threads64_", "openblas_get_num_threads64_",
+         "openblas_get_num_threads")
+paths = {line.split()[-1] for line in open("/proc/self/maps") if "openblas" in line.lower()}
+counts = [getattr(ctypes.CDLL(path), name)() for path in paths for name in names
+          if hasattr(ctypes.CDLL(path), name)]
+print(counts)
+"""
+
+
+def test_package_import_holds_blas_to_one_thread():
+    # run as `python3 -m model` starts: the package is the first to import numpy
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS")}
+    done = subprocess.run([sys.executable, "-c", BLAS_THREADS], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    counts = eval(done.stdout.strip())
+    assert counts, "no OpenBLAS library found in the process"
+    assert set(counts) == {1}, f"OpenBLAS runs {counts} threads after `import model`"

@@ -458,6 +458,83 @@ def test_function_bad_windows_fail():
             function_figures(case, window)
 
 
+# ---- hold-edge cases ----------------------------------------------------------
+
+HOLD_STEP_AT = 0.6e-9   # each step starts this long after clk's rising edge
+HOLD_TAU = 0.8e-9       # and settles with this time constant
+TRACK = (1.05e-9, 13.55e-9)
+
+
+def settling_case(seed=3, lag=None):
+    """A staircase of random steps, each settling exponentially after HOLD_STEP_AT,
+    and a track-and-hold on TRACK that follows it exactly or through a
+    first-order lag."""
+    t = np.arange(0, 1.0e-6, 5e-12)
+    rng = np.random.default_rng(seed)
+    level = rng.uniform(-0.1, 0.1, size=int(t[-1] / T_CLK) + 3)
+    k = np.floor((t - HOLD_STEP_AT) / T_CLK).astype(int) + 1
+    into = t - HOLD_STEP_AT - (k - 1) * T_CLK
+    vod = level[k] + (level[k - 1] - level[k]) * np.exp(-into / HOLD_TAU)
+    follow = vod.copy()
+    if lag:
+        for i in range(1, len(t)):
+            follow[i] = follow[i - 1] + (vod[i] - follow[i - 1]) * (1 - math.exp(-5e-12 / lag))
+    frame = t % 25e-9
+    tracking = (frame >= TRACK[0]) & (frame < TRACK[1])
+    last = np.maximum.accumulate(np.where(tracking, np.arange(len(t)), 0))
+    return t, vod, follow[last], level
+
+
+def direct_rms(level, times):
+    """rms (mV) of the part of its step still to settle at each time."""
+    k = np.floor((times - HOLD_STEP_AT) / T_CLK).astype(int) + 1
+    into = times - HOLD_STEP_AT - (k - 1) * T_CLK
+    error = (level[k - 1] - level[k]) * np.exp(-into / HOLD_TAU)
+    return float(np.sqrt(np.mean(error ** 2))) * 1e3
+
+
+HOLD_FRAMES = 25e-9 * np.arange(19) + 0.5e-6
+
+
+def test_hold_errors_known_settling():
+    t, vod, held, level = settling_case()
+    got = function_post.hold_errors(t, vod, held, (0.5e-6, 1.0e-6), TRACK)
+    assert got["phase_step_ns"] == pytest.approx(HOLD_STEP_AT * 1e9, abs=0.05)
+    assert got["hold_edge_ns"] == pytest.approx(1.05, abs=1e-6)
+    # the bench's hold edge falls 0.45 ns into a step, and e^-0.56 of it is still to come
+    assert got["held_error_mv"] == pytest.approx(direct_rms(level, HOLD_FRAMES + TRACK[1]), rel=0.05)
+    for d in (1, 2, 3):
+        latest = np.floor((TRACK[1] - d * 1e-9) / T_CLK) * T_CLK + d * 1e-9
+        expect = direct_rms(level, HOLD_FRAMES + latest)
+        assert got[f"edge_error_mv_{d}"] == pytest.approx(expect, rel=0.05)
+    assert got["edge_error_mv_6"] < 0.01 * got["edge_error_mv_1"]
+    assert 0 <= got["best_edge_ns"] < HOLD_STEP_AT * 1e9 or got["best_edge_ns"] > 5.5
+
+
+def test_hold_errors_see_the_sampler_lag():
+    t, vod, held, _ = settling_case(lag=1e-9)
+    ideal = function_post.hold_errors(t, vod, settling_case()[2], (0.5e-6, 1.0e-6), TRACK)
+    lagged = function_post.hold_errors(t, vod, held, (0.5e-6, 1.0e-6), TRACK)
+    assert lagged["edge_error_mv_2"] > 1.5 * ideal["edge_error_mv_2"]
+    assert lagged["phase_step_ns"] == pytest.approx(ideal["phase_step_ns"], abs=1e-9)
+
+
+def test_hold_errors_refuse_bad_input():
+    t, vod, held, _ = settling_case()
+    with pytest.raises(wave.PostError, match="tracked"):
+        function_post.hold_errors(t, vod, held, (0.5e-6, 1.0e-6), (1.05e-9, 7e-9))
+    with pytest.raises(wave.PostError, match="frames"):
+        function_post.hold_errors(t, vod, held, (0.5e-6, 0.99e-6), TRACK)
+    flat = 0.1 * np.sin(2 * np.pi * 1e6 * t)
+    with pytest.raises(wave.PostError, match="staircase"):
+        function_post.hold_errors(t, flat, flat, (0.5e-6, 1.0e-6), TRACK)
+
+
+def test_function_script_track_needs_sampler_columns(rundir):
+    d, _ = rundir
+    assert_fails(run_script("function_post.py", d, *FUNCTION_ARGS, "--track", *TRACK))
+
+
 # ---- wave.py helpers --------------------------------------------------------
 
 def test_mean_is_exact_for_straight_lines():

@@ -12,12 +12,20 @@ gm_dr1: transconductor current against input and node voltage (design review DR1
 *  gm_us           Gm at vid=0, vd=0: each side's drain current change per vid
 *  gm_var_pct      largest change of that incremental Gm over vd = -0.24..0.24 V
 *  gm_lin_pct      largest change of the incremental Gm over vid = +-0.1 V, vd = 0
-*  pair_vsd_min_v  the PMOS pair's smallest source-drain voltage over the grid
+*  pair_vsd_min_v  the PMOS pair's smallest source-drain voltage over the grid (source
+*                  to fold node)
+*  fold_share_pct  share of the pair's signal current that the fold node's sinks take
+*                  instead of the cascode (vid = +-5 mV, vd = 0), from the two devices'
+*                  own drain currents; gm_us has it counted
 *  gout_us         each side's output conductance at n1 (vid=0, vd=-0.12..0.12 V): it
 *                  loads the filter's n1 node beside Req
 *  cout_ff         each side's output capacitance at n1, 1 MHz, same point
-*  sink_vds_min_ut the sinks' lowest drain voltage (n1 CM - 0.12 V) in units of kT/q
-*  casc_vds_min_ut the sink cascodes' drain-source voltage there, in kT/q
+*  sink_vds_min_ut n1's lowest excursion (n1 CM - 0.12 V) in units of kT/q, the room for
+*                  a cascode over a sink
+*  casc_vds_min_ut the NMOS cascodes' drain-source voltage there, in kT/q
+*  fold_vds_ut     the fold nodes' voltage, the sinks' own drain voltage, in kT/q
+*  src_vsd_v       the PMOS sources' own source-drain voltage, and src_casc_vsd_min_v
+*                  their cascodes' source-drain voltage at the top (n1 CM + 0.12 V)
 *  input_pole_mhz  -3 dB frequency from the inputs to the pair's gates (inpf - innf)
 *  gain_db, hd3_dbc  closed-loop 1 MHz, 200 mVppd tone, DFT over the second microsecond
 *  hd3_est_dbc     HD3 from the held copy driven along the closed loop's own trajectory
@@ -91,9 +99,13 @@ let idd_gm_ua = i(Vmg)*1e6
 let ut = const.kq*(v(tk)+273.15)
 let sink_vds_min_ut = (vcm_n1_v - 0.12)/ut
 let casc_vds_min_ut = (vcm_n1_v - 0.12 - (v(xg1.xp)+v(xg1.xn))/2)/ut
+let fold_vds_ut = (v(xg1.xp)+v(xg1.xn))/2/ut
+let src_vsd_v = v(vddg) - (v(xg1.up)+v(xg1.un))/2
+let src_casc_vsd_min_v = (v(xg1.up)+v(xg1.un))/2 - vcm_n1_v - 0.12
 set vcmx = "$&vcm_n1_v"
 set cmix = "$&cmi_v"
 print vcm_n1_v vcm_ref_v cm_err_mv cmi_v idd_gm_ua sink_vds_min_ut casc_vds_min_ut
+print fold_vds_ut src_vsd_v src_casc_vsd_min_v
 
 * ---- closed loop: input pole ----
 ac dec 50 100k 1g
@@ -134,8 +146,8 @@ foreach vdv -0.24 -0.12 0 0.12 0.24
   alter Vvd dc = $vdv
   dc Vvid -0.1 0.1 0.005
   let idf = (i(Vap)-i(Van))/2
-  let vsdp = vecmin(v(xg2.sp)-v(n1p2))
-  let vsdn = vecmin(v(xg2.sn)-v(n1n2))
+  let vsdp = vecmin(v(xg2.sp)-v(xg2.xn))
+  let vsdn = vecmin(v(xg2.sn)-v(xg2.xp))
   let vsdm = min(vsdp, vsdn)
   let dcg = abs((idf[21]-idf[19])/0.01)
   set gl = ( $gl "$&dcg" )
@@ -156,6 +168,18 @@ let gm_lin_pct = $linx
 let pair_vsd_min_v = vecmin(vsdv)
 print gmv vsdv
 print gm_us gm_var_pct gm_lin_pct pair_vsd_min_v
+
+* ---- held copy: the fold nodes' share of the signal current ----
+* each pair device drains into the fold node under the other n1 node
+alter Vvd dc = 0
+save all @n.xg2.xmip.nsg13_lv_pmos[ids] @n.xg2.xmin.nsg13_lv_pmos[ids] @n.xg2.xmkp.nsg13_lv_nmos[ids] @n.xg2.xmkn.nsg13_lv_nmos[ids]
+dc Vvid -0.005 0.005 0.005
+let dpair_p = @n.xg2.xmin.nsg13_lv_pmos[ids][2] - @n.xg2.xmin.nsg13_lv_pmos[ids][0]
+let dpair_n = @n.xg2.xmip.nsg13_lv_pmos[ids][2] - @n.xg2.xmip.nsg13_lv_pmos[ids][0]
+let dcasc_p = @n.xg2.xmkp.nsg13_lv_nmos[ids][2] - @n.xg2.xmkp.nsg13_lv_nmos[ids][0]
+let dcasc_n = @n.xg2.xmkn.nsg13_lv_nmos[ids][2] - @n.xg2.xmkn.nsg13_lv_nmos[ids][0]
+let fold_share_pct = 100*(1 + (dcasc_p/dpair_p + dcasc_n/dpair_n)/2)
+print fold_share_pct
 
 * ---- held copy: each side's output conductance (side voltage vd/2, current idf) ----
 alter Vvid dc = 0
