@@ -33,8 +33,14 @@ seq: build/seq.spice
 build/seq.spice: rtl/seq.sv rtl/synth.tcl rtl/netlist_spice.py rtl/build.sh
 	bash rtl/build.sh
 
+# One signoff sim per bench, side by side: make prints each one's figures as it ends.
+SIM_BENCHES := function step tone30 cmfb model
+
 sim: deps build/seq.spice $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) function step tone30 cmfb model --corner tt --samples 0 -j 5
+	$(MAKE) --no-print-directory -j 5 --output-sync=target $(addprefix sim-,$(SIM_BENCHES))
+
+sim-%: build/seq.spice $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0
 
 test: deps build/seq.spice
 	$(PYTHON) -m pytest -q tests
