@@ -3,19 +3,21 @@ Design review
 
 bierot's plan was reviewed before any circuit was drawn (DR1 to DR8), again
 after a second reading of the plan (R2.1), on the first cut of the whole filter
-(R3.1 to R3.5), and once more on the changes that closed the corners (R4.1 to
+(R3.1 to R3.5), once more on the changes that closed the corners (R4.1 to
 R4.8: the cascoded sinks, the bias and follower resizing and the capacitor
-split of the drawn core). Each reviewer had only the specification and the plan
-or the change in question, and reported faults with a failing case. This table
-keeps the result.
+split of the drawn core), and on the plan beyond the specification (R5.1 and
+R5.2, the folded transconductor, are built; R5.3 to R5.5 belong to the
+bandwidth modes, not built yet). Each reviewer had only the specification and
+the plan or the change in question, and reported faults with a failing case.
+This table keeps the result.
 
 Severity: *blocking*, a specification row fails; *major*, a row passes without
 margin or on a false measurement; *minor*, a budget, record or comment is
 wrong. "Extracted" figures come from the drawn core (layout/core.py, extracted
 with C only) inside the whole filter; "schematic" figures from the blocks'
-netlists. "The sign-off run" is ``signoff run signoff/bierot.toml`` on the
-commit that carries this table; ``signoff sim ... --samples 0`` runs one bench
-without mismatch.
+netlists. "The sign-off run" is ``signoff run signoff/bierot.toml`` in the
+clean-clone CI run of commit af5e703, whose circuits this table describes;
+``signoff sim ... --samples 0`` runs one bench without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +31,13 @@ without mismatch.
    * - DR1 Sinks' drain-voltage tail sets HD3
      - Nodes at 0.2 V +-0.1 V leave the sinks 3-4 kT/q, so HD3 near -30 dBc.
      - blocking
-     - vcm_ref = 0.12 V + 7 kT/q (circuits/bias.spice). The sinks now sit under
-       a cascode, with the n1 common mode set a little above vcm_ref.
-     - Row sink_headroom (gm_dr1) at every corner: 7.13 to 7.97 kT/q in the
-       sign-off run. The function bench's transistor HD3 (extracted): -58.0,
-       -59.0, -52.2, -55.1 dBc at tt, slow_cold, fast_hot, cold_fast_passives.
+     - vcm_ref at least 0.12 V + 7 kT/q (circuits/bias.spice). n1's bottom is
+       now a boosted cascode over a fold sink, with the n1 common mode on
+       vcm_ref.
+     - Row sink_headroom (gm_dr1) at every corner: 7.18 to 8.36 kT/q in the
+       sign-off run. The function bench's transistor HD3 (extracted): -65.7,
+       -63.9, -62.9, -56.8 and -61.1 dBc at tt, slow_cold, fast_hot,
+       cold_fast_passives and fast_hot_low_supply.
    * - DR2 The model's HD3 would not see DR1
      - A gm curve at fixed v(n1) has no sink term.
      - major
@@ -41,8 +45,9 @@ without mismatch.
      - The model bench takes I(vid, v(n1)) over each corner's node range
        (benches/model/op.sp) and the model integrates it phase by phase;
        tests/test_model.py checks a known sink tail against a quasi-static
-       reference. Row hd3 (model): -58.2, -60.2, -52.5, -56.3 dBc at tt,
-       slow_cold, fast_hot, cold_fast_passives in the sign-off run.
+       reference. Row hd3 (model): -66.9, -69.2, -64.1, -63.4 and -63.5 dBc
+       at tt, slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply
+       in the sign-off run.
    * - DR3 Scaling every capacitor cannot re-centre the corner
      - ~20 fF riding on each rotating capacitor does not scale.
      - blocking
@@ -54,9 +59,12 @@ without mismatch.
    * - DR4 The sinks need more area
      - 300 um^2 sinks give 2.7-3.7 mV alone.
      - major
-     - Fixed sinks 496 um^2 a side under a cascode, trim devices 66 um^2.
-     - Row offset_sigma (30 fixed-seed samples, extracted): 1.31 mV in the
-       sign-off run, 1.06 mV with the first cut's transconductor.
+     - Fixed fold sinks 528 um^2 a side under a boosted cascode, trim devices
+       106 um^2.
+     - Row offset_sigma (30 fixed-seed samples, extracted): 2.80 mV in the
+       sign-off run, 1.31 mV before the fold and 1.06 mV with the first cut's
+       transconductor. The fold's PMOS sources and the larger trim current
+       add their mismatch.
    * - DR5 The switch PMOS never conducts; the core had no vdd
      - Nodes at 0.1-0.45 V leave the PMOS off; its wells were untied.
      - blocking
@@ -87,8 +95,8 @@ without mismatch.
        lowest headroom.
      - blocking
      - The project's corner cold_fast_passives, where every row runs. vcm_ref
-       reads 0.243 V there; the CMFB holds n1 20 mV above it.
-     - Every row at cold_fast_passives; sink_headroom 7.13 kT/q and
+       reads 0.263 V there, and the CMFB holds n1 within 1 mV of it.
+     - Every row at cold_fast_passives; sink_headroom 7.18 kT/q and
        follower_headroom 0.235 V there in the sign-off run.
    * - R3.1 Rejection margin 0.4 dB before any plate parasitic
      - tone30 40.4 dB at cold_fast_passives with ~27 uS on n1 and C1 2.7 pF.
@@ -96,20 +104,22 @@ without mismatch.
      - The loss itself fell to 6.5-7.7 uS a side (cascoded sinks), and the
        ratios were re-centred for it by a z-domain calculation, then on the
        extracted core.
-     - Row rejection_30mhz, extracted: 43.0 to 44.7 dB over the four corners
-       in the sign-off run (the 43 dB aim met, with nothing to spare at
-       cold_fast_passives). tone30 now reads a window whole in
-       rotation laps (notes/tone30-ring-pattern.md).
+     - Row rejection_30mhz, extracted: 40.96 to 44.19 dB over the five corners
+       in the sign-off run. The 43 dB aim, met before the fold (43.0 to
+       44.7 dB), is missed at fast_hot and fast_hot_low_supply with the final
+       booster sizes; not mended (notes/gm-fold-rejection.md). tone30 reads a
+       window whole in rotation laps (notes/tone30-ring-pattern.md).
    * - R3.2 HD3 misses -50 dBc at fast_hot on the transistors
      - -45.1 dBc: the pair's Vsd 0.11 V at the top of the swing, n1 15 mV
        under vcm_ref.
      - blocking
      - Pair at w/l 25 (its sources sit higher), sinks cascoded (Gm 69 uS for
        the same gain), the fixed sinks' reference diode cascoded like them.
-     - Function bench, extracted: -52.2 dBc at fast_hot, -55.1 at
-       cold_fast_passives; the -53 dBc aim is missed at fast_hot after seven
-       recorded attempts (notes/gm-fast-hot-headroom.md). Row hd3 (model):
-       -52.5 dBc at fast_hot.
+     - Function bench, extracted: -52.2 dBc at fast_hot before the fold, after
+       seven recorded attempts (notes/gm-fast-hot-headroom.md); with the
+       folded transconductor -62.9 dBc at fast_hot and -56.8 at
+       cold_fast_passives (row hd3_transistors). Row hd3 (model): -64.1 dBc at
+       fast_hot.
    * - R3.3 CMFB phase margin read with the loop unloaded
      - The L/C break left cmo without the trim gates: 73.3 deg read, 60.8
        with the load kept.
@@ -118,15 +128,17 @@ without mismatch.
        known gain (tests/test_loopgain.py); the break's DC path made
        well-conditioned and every node given 1 TOhm
        (notes/cmfb-break-conditioning.md).
-     - Row cmfb_stability, extracted: 65.4 to 67.3 deg at 2.6 to 3.3 MHz.
+     - Row cmfb_stability, extracted: 58.0 to 70.0 deg over the five corners
+       with the folded transconductor (65.4 to 67.3 deg before the fold).
    * - R3.4 CI takes 48 minutes and will grow
      - reltol 1e-4 on every run, 40 mismatch runs, more benches to come.
      - major
-     - The whole-filter transients run at reltol 1e-3 at 85 C; at -40 C and
-       on some mismatch samples at 27 C the kit's flip-flops need 1e-4
-       (notes/sim-speed.md). Faults aimed at an operating-point bench and at
-       LVS.
-     - The CI run's time, in the closing record of each landing.
+     - The whole-filter transients run at reltol 1e-3 with chgtol 1e-15 at
+       every corner: the default charge floor let a flip-flop's latch flip
+       in one step, and a diverged Newton step then stalled the run
+       (notes/sim-timestep-rst-n.md). Faults aimed at short benches.
+     - A clean-clone CI run with five corners took 43.6 minutes on 8 cores
+       (304 CPU-minutes); the closing record of each landing gives it.
    * - R3.5 Operating regions the comments misstated
      - The follower's source at its knee at slow_cold; the bias cell's
        reference cascode in triode at fast_hot; power-down left current
@@ -142,26 +154,31 @@ without mismatch.
      - The pair keeps 0.21-0.23 V at 1.08 V, and the sinks 7 kT/q at the
        bottom leave too narrow a window for the hot swing.
      - blocking
-     - Not mended: the crossing is outside the sign-off's corners. It is
-       listed in signoff/pending with its figures.
-     - make crossings (notes/crossings.md): gm_dr1 6.95 kT/q and block HD3
-       -51.9 dBc at ff, 85 C, 1.08 V; the whole filter's function bench
-       there gives -49.8 dBc (extracted).
+     - The pair folded (R5.1, R5.2), so its source-drain voltage no longer
+       falls with n1: 0.42 V at the top of the swing there (gm_dr1,
+       pair_vsd_min_v). The crossing is the project's fifth corner,
+       fast_hot_low_supply, where every row runs.
+     - Every row at fast_hot_low_supply in the sign-off run: sink_headroom
+       7.60 kT/q, function bench HD3 -61.1 dBc (extracted), model -63.5 dBc.
+       Before the fold: 6.95 kT/q, -49.8 and -50.3 dBc (notes/crossings.md).
    * - R4.2 HD3 without margin at fast_hot
      - -50.4 dBc on the schematic at fast_hot against -50.
      - major
      - The re-centred capacitors lower the n1 swing; the model must take its
        curve at each corner's own n1 common mode.
-     - Function bench, extracted: -52.2 dBc at fast_hot. The model bench takes
-       its curve at each corner's own n1 common mode: -52.5 dBc there.
+     - Function bench, extracted: -62.9 dBc at fast_hot with the folded
+       transconductor (-52.2 before). The model bench takes its curve at each
+       corner's own n1 common mode: -64.1 dBc there.
    * - R4.3 The n1 common-mode offset is not a design handle
      - n1 sits +16, +19, +0.5, +20 mV from vcm_ref at the four corners: the
        trim current over the loop's transconductance.
      - major
-     - None yet; vcm_ref's constant part still follows the resistor corner.
-       The offset is printed (gm_dr1 cm_err_mv) at every corner.
-     - gm_dr1 in the sign-off run; sink_headroom holds 7.13 kT/q at
-       cold_fast_passives.
+     - The CMFB pair is matched and both its loads are cascoded diodes, and the
+       trim pair's ratio centres the loop. The room at cold_fast_passives now
+       comes from vcm_ref itself (the bias cell's R0 257 um, vcm_ref 0.263 V
+       there), not from an offset (notes/gm-fold-cm-reference.md).
+     - Row cm_centring (gm_dr1, within 3 mV) at every corner: -0.8 to +1.6 mV
+       in the sign-off run; sink_headroom 7.18 kT/q at cold_fast_passives.
    * - R4.4 Capacitor bookkeeping and the p-n coupling
      - Drawn units plus listed parasitics do not match the extracted values
        once the 22-42 fF couplings between the two sides are counted.
@@ -179,15 +196,44 @@ without mismatch.
      - The extracted Cr lowers the passband gain by ~0.65 dB.
      - minor
      - Recorded; Gm is not raised to win it back (it would cost HD3).
-     - Rows function and function_tt, extracted: 4.5 to 6.7 dB.
+     - Rows function and function_tt, extracted: 4.9 to 7.7 dB with the
+       folded transconductor, whose lower output conductance raised the gain.
    * - R4.7 Noise rises about 2 dB
      - The sinks' noise referred through a 30 % lower Gm.
      - minor
      - Recorded.
-     - noise_estimate (stretch): 72 to 88 uV rms against 60 to 72 before.
+     - noise_estimate (stretch): 72 to 88 uV rms against 60 to 72 before. With
+       the folded transconductor 125 to 154 uV rms: the boosters and PMOS
+       sources add noise at n1 (notes/gm-fold-booster-noise.md).
    * - R4.8 The core-alone spread cannot stand for the f3db row
      - The core bench holds one transconductor load at every corner and has
        no input pole.
      - minor
      - None needed: the f3db row is the whole filter's, on the extracted core.
      - Row f3db, extracted, at every corner.
+   * - R5.1 The fold node's sinks take part of the signal current
+     - A sink held at 3 kT/q has about 0.05 I/UT of output conductance against
+       the cascode's source conductance: 7-14 % of the pair's current stays in
+       the sinks, and Gm set without it falls short.
+     - major
+     - Each NMOS cascode's gate is driven by a booster (a PMOS-input amplifier,
+       5 uA) that holds its fold node at the sink reference's drain voltage.
+       Without boosters the share read 10-33 % and the block -54 to -61 dBc at
+       tt (notes/gm-fold-share-distortion.md). gm_dr1 measures the share from
+       the pair's and the cascodes' own drain currents, and Gm (70.8 uS at tt)
+       is read with it counted. The sense resistors' switching belongs to the
+       bandwidth modes (not built).
+     - Row fold_share (at most 5 %) at every corner: 0.51 to 0.75 % in the
+       sign-off run. The planted fault tests/faults/gm_fold_cascode_gate_ncas.patch
+       (one cascode's gate on ncas) reads 14 to 25 % and fails it.
+   * - R5.2 The fold buys room, not linearity
+     - At tt and cold_fast_passives the pair's own curve set -59.5 and
+       -58.3 dBc before the fold, and the fold changes neither.
+     - major
+     - The freed room went to a more linear pair: w/l 400 at 0.5 um, near weak
+       inversion, 10.4 kOhm of degeneration (most of 1/Gm) and 37.5 uA tails,
+       a quarter more. The block draws 165 uA against 100 before.
+     - Row gm_hd3 (at most -62 dBc) at every corner: -63.0 dBc worst, at
+       cold_fast_passives; -69.0 dBc at hot_slow_passives (make crossings,
+       notes/crossings.md). Rows hd3_transistors (function bench, at most
+       -56 dBc, extracted) and hd3_model_margin (model, at most -58 dBc).

@@ -23,8 +23,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
 import wave  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "fast_hot", "cold_fast_passives"]
-COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "cold_fast_passives": "tab:green"}
+CORNERS = ["tt", "slow_cold", "fast_hot", "cold_fast_passives", "fast_hot_low_supply"]
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "cold_fast_passives": "tab:green",
+           "fast_hot_low_supply": "tab:orange"}
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

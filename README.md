@@ -14,8 +14,8 @@ source follower per side buffers the last node into the ADC's sampler.
 
 ```
             +----------------------------- bierot ------------------------------+
- inp,inn -->| bierot_gm: 25 MHz RC pole -> degenerated PMOS pair -> n1p/n1n       |
- (0.2 V cm) |   NMOS sinks under a cascode (fixed share + CMFB trim),             |
+ inp,inn -->| bierot_gm: 25 MHz RC pole -> degenerated PMOS pair, folded into     |
+ (0.2 V cm) |   NMOS-sunk nodes, boosted NMOS cascodes, PMOS sources -> n1p/n1n   |
             |   resistive-sense CMFB to vcm_ref                 |                 |
             |                                                   v                 |
  clk ------>| seq (rtl/seq.sv, kit cells) -> bierot_phases -> bierot_core (drawn) |
@@ -23,7 +23,7 @@ source follower per side buffers the last node into the ADC's sampler.
             |   s0 <= NOR(s0..s4)           p/pb[5:0]          C1 C2 C3 a side   |
             |                                                   | n3p/n3n         |
  iref ----->| bierot_bias: 10 uA mirrors,       bierot_follower: PMOS source      |--> outp,outn
- (10 uA)    |   vcm_ref = 0.12 V + 7 kT/q       follower a side, bulk on source   |   (1 pF sampler)
+ (10 uA)    |   vcm_ref >= 0.12 V + 7 kT/q     follower a side, bulk on source   |   (1 pF sampler)
             +--------------------------------------------------------------------+
 ```
 
@@ -39,65 +39,75 @@ source follower per side buffers the last node into the ADC's sampler.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of the
-commit that carries this page, which ran `signoff run` whole on
-signoff/bierot.toml and signoff/core.toml. The table is the former's
-spec/table.md. The whole-filter rows run
-with the drawn core extracted (C only) and the other blocks as their SPICE
-netlists with junction areas and estimated wire loads; signoff calls such a
-row "met on the schematic" because not every block is drawn. The hd3 rows
-are the z-domain model's, with parameters from block simulations at each
-corner; the sequencer's rows come from its Icarus benches and its OpenROAD
-flow. "Where" is the corner of the worst figure; cold_fast_passives is the
-project's fourth corner. The drawn core's own configuration
+Every figure below comes from one run: `.ci/run` on a clean clone (empty
+HOME) of commit af5e703, whose circuits, benches and configurations this page
+describes, which ran `signoff run` whole on signoff/bierot.toml and
+signoff/core.toml. The table is the former's spec/table.md. The whole-filter
+rows run with the drawn core extracted (C only) and the other blocks as
+their SPICE netlists with junction areas and estimated wire loads; signoff
+calls such a row "met on the schematic" because not every block is drawn.
+The rows on the model (HD3 "on the model") take their parameters from block
+simulations at each corner; the transconductor's rows are its block bench
+gm_dr1 (schematic); the sequencer's rows come from its Icarus benches and
+its OpenROAD flow. "Where" is the corner of the worst figure;
+cold_fast_passives and fast_hot_low_supply are the project's fourth and
+fifth corners. The drawn core's own configuration
 (signoff/core.toml) passes DRC and LVS, and its row core_f3db reads 5.09 to
 5.12 MHz on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9934 | MHz | tt | 4.9934 | 5.0797 | met on the schematic |
-| rejection of a 30 MHz tone relative to the passband | at least 40 | 43.006 | dB | cold_fast_passives | 43.006 | 44.698 | met on the schematic |
-| passband peaking, from the step response | at most 0.5 | 0.21841 | dB | cold_fast_passives | 0.19453 | 0.21841 | met on the schematic |
-| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.20795 | dB | tt sample 2 | 0.19792 | 0.20795 | met on the schematic |
-| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 1.3103 | mV | tt, sigma of 30 samples | 1.3103 | 1.3103 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -52.539 | dBc | fast_hot | -60.218 | -52.539 | met on the schematic |
-| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.34073 | mW | tt | 0.34073 | 0.34073 | met on the schematic |
-| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.18123 | % | tt | 0.18123 | 0.18123 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -52.539 | dBc | fast_hot | -60.218 | -52.539 | missed on the schematic (stretch) |
-| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 86.101 | uV rms | tt | 72.259 | 87.858 | measured on the schematic (stretch) |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.1055 | dB | tt | 5.1055 | 5.1055 | met on the schematic |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 4.5309 | dB | slow_cold | 4.5309 | 6.7053 | met on the schematic |
-| phase margin of the transconductor's common-mode feedback loop | at least 45 | 65.407 | deg | tt | 65.407 | 67.257 | met on the schematic |
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9405 | MHz | fast_hot | 4.9405 | 5.0193 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 40.96 | dB | fast_hot_low_supply | 40.96 | 44.19 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.31706 | dB | cold_fast_passives | 0.27291 | 0.31706 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.27951 | dB | tt sample 2 | 0.27474 | 0.27951 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 2.8007 | mV | tt, sigma of 30 samples | 2.8007 | 2.8007 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.41924 | mW | tt | 0.41924 | 0.41924 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 1.1655 | % | tt | 1.1655 | 1.1655 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9304 | dB | tt | 5.9304 | 5.9304 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7104 | dB | cold_fast_passives | 4.9459 | 7.7104 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
 | self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 | 0.3462 | ns | tt | 0.3462 | 0.3462 | met |
 | worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 | 0.1118 | ns | tt | 0.1118 | 0.1118 | met |
 | routing and DRC violations left by the stock flow on the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1306 | kT/q | cold_fast_passives | 7.1306 | 7.9661 | met on the schematic |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1778 | kT/q | cold_fast_passives | 7.1778 | 8.362 | met on the schematic |
 | follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.23451 | V | slow_cold | 0.23451 | 0.65196 | met on the schematic |
 | follower current source's margin past its own knee (98 % of its saturated line) with n3 at the top of the node range, 0.38 V | at least 0.05 | 0.083946 | V | slow_cold | 0.083946 | 0.48751 | met on the schematic |
+| share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.74824 | % | fast_hot_low_supply | 0.51331 | 0.74824 | met on the schematic |
+| transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
+| transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
+| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76377 | 1.6128 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.803 | dBc | cold_fast_passives | -65.654 | -56.803 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.41924 | mW | tt | 0.41924 | 0.41924 | met on the schematic |
 
-The function bench of the same run prints the transistors' HD3 (1 MHz,
-200 mVppd, extracted core) beside the model's: -58.0, -59.0, -52.2 and
--55.1 dBc at tt, slow_cold, fast_hot and cold_fast_passives, against the
-model's -58.2, -60.2, -52.5 and -56.3 dBc. The model's f-3dB at tt is
-5.002 MHz against the transistors' 4.993 MHz. At the crossing ff, 85 C,
-1.08 V, outside the sign-off's corners, the transistors give -49.8 dBc and
-the model -50.3 dBc (notes/crossings.md, listed in signoff/pending).
+The last seven rows are the project's own, beyond the specification. The
+function bench of the same run prints the transistors' HD3 (1 MHz, 200 mVppd,
+extracted core) beside the model's: -65.7, -63.9, -62.9, -56.8 and
+-61.1 dBc at tt, slow_cold, fast_hot, cold_fast_passives and
+fast_hot_low_supply, against the model's -66.9, -69.2, -64.1, -63.4 and
+-63.5 dBc. The model's f-3dB at tt is 4.886 MHz against the transistors'
+4.943 MHz. The 30 MHz rejection keeps under 1 dB of margin at the hot
+corners (notes/gm-fold-rejection.md).
 
 ## Two commands
 
 On a fresh machine, from this folder:
 
-    make sim     # the main job: the whole filter at tt (function, step, tone30, cmfb) and the model, each bench's figures as it ends
+    make sim     # the main job: the whole filter at tt (function, step, tone30, cmfb) and the model, side by side, each bench's figures as it ends
     make test    # the project's tests (post scripts, model, benches, flow reports, sequencer bench); .ci/run calls this
 
 Both install the Python packages the project imports (`make deps`,
 requirements.txt), synthesise the sequencer and draw the core first. `make
 signoff` runs the whole sign-off of the filter; `make layout` draws the core
 (build/gds/bierot_core.gds) and `make layout-png` its picture; `make blocks`
-runs each block's own bench at tt; `make crossings` the blocks' shortest
-benches at the crossings of the specification's ranges. `make model` runs the
+runs each block's own bench at tt; `make crossings` the blocks' benches, the
+function bench and the model at the crossings of the specification's ranges. `make model` runs the
 model's bench at every corner, `make sequencer` the sequencer's Icarus
 benches, `make flow` the OpenROAD flow, and `make plots` the datasheet's
 curves from the last sign-off run.
@@ -105,7 +115,7 @@ curves from the last sign-off run.
 The model also answers what-if questions with ideal linear parameters
 (farads, siemens, hertz), for example:
 
-    python3 -m model response --c1 2.56e-12 --c2 0.58e-12 --c3 0.62e-12 --cr 216e-15 --gout 6.5e-6 --pole 25e6
+    python3 -m model response --c1 2.56e-12 --c2 0.58e-12 --c3 0.62e-12 --cr 216e-15 --gout 1.8e-6 --pole 24e6
 
 ## Tools
 
@@ -135,10 +145,11 @@ layout/core.py and extracted (C only) for every row of the filter. The
 z-domain model (model/) takes its parameters from block simulations at each
 corner (benches/model_bench.py), and the sequencer has its Icarus benches
 (rtl/tb_seq.sv, rtl/tb_seq_reset.sv) and the kit's stock OpenROAD flow
-(flow/run.sh, with a block-level fill ahead of the kit's DRC deck). One
-case stands in signoff/pending: the transconductor at the crossing ff,
-85 C, 1.08 V, outside the sign-off's corners, where the whole filter's
-transistor HD3 is -49.8 dBc and the model's -50.3 dBc (notes/crossings.md).
+(flow/run.sh, with a block-level fill ahead of the kit's DRC deck). The
+transconductor is folded, and the crossing ff, 85 C, 1.08 V is the
+project's fifth corner, fast_hot_low_supply, where every row holds.
+signoff/pending is empty. The bandwidth modes, the second-order mode and
+the drawing of the other blocks are not built yet.
 
 doc/datasheet.md is the user's guide: pins, operating conditions, the
 results with their curves, and what changed from the ideal architecture and

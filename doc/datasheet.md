@@ -41,7 +41,7 @@ on clk does not leave it stuck.
 
 ## Performance
 
-The figures below come from the CI run of the commit that carries this page:
+The figures below come from the CI run of commit af5e703, whose circuits this page describes:
 `.ci/run` in a clean clone, which runs `signoff run` whole on
 signoff/bierot.toml and signoff/core.toml. `make plots` drew the curves from
 that run's folders and the model. "Extracted" means the whole filter with the
@@ -49,36 +49,44 @@ drawn core extracted (capacitance only) and the other blocks as SPICE
 netlists with junction areas and estimated wire loads. "Model" means the
 z-domain model with parameters from block simulations at the same corner.
 "RTL" and "flow" are the sequencer's Icarus benches and its OpenROAD flow.
-Ranges run over the four corners tt, slow_cold, fast_hot and
-cold_fast_passives (ss, -40 C, 1.08 V with fast passives), unless the row
-names one corner.
+Ranges run over the five corners tt, slow_cold, fast_hot, cold_fast_passives
+(ss, -40 C, 1.08 V with fast passives) and fast_hot_low_supply (ff, 85 C,
+1.08 V with fast passives), unless the row names one corner.
 
 | quantity | limit | result | from |
 |---|---|---|---|
-| -3 dB frequency | 4.6 to 5.6 MHz | 4.99 to 5.08 MHz | extracted, step |
-| rejection at 30 MHz, re passband | at least 40 dB | 43.0 to 44.7 dB | extracted, tone30 |
-| passband peaking | at most 0.5 dB | 0.19 to 0.22 dB | extracted, step |
-| peaking under mismatch, 10 samples at tt | at most 0.5 dB | 0.21 dB worst | extracted, step |
-| input-referred offset sigma, 30 samples at tt | at most 4 mV | 1.31 mV | extracted, offset |
-| HD3, 1 MHz, 200 mVppd | at most -50 dBc | -60.2 to -52.5 dBc | model |
-| HD3 stretch aim | at most -60 dBc | missed at three corners (-52.5 dBc worst) | model |
-| power at tt, clock, sequencer and reference included | at most 1.1 mW | 0.34 mW | extracted, function |
-| model's -3 dB frequency against the transistors', tt | within 3 % | 0.18 % (5.002 against 4.993 MHz) | model and extracted |
-| passband gain at 1 MHz | 3 to 9 dB | 4.5 to 6.7 dB | extracted, function |
-| CMFB phase margin | at least 45 deg | 65.4 to 67.3 deg | extracted, cmfb |
-| input-referred noise, 10 kHz to 5 MHz (an estimate from .noise, switches held) | none | 72 to 88 uV rms | extracted, noise |
+| -3 dB frequency | 4.6 to 5.6 MHz | 4.94 to 5.02 MHz | extracted, step |
+| rejection at 30 MHz, re passband | at least 40 dB | 40.96 to 44.19 dB | extracted, tone30 |
+| passband peaking | at most 0.5 dB | 0.27 to 0.32 dB | extracted, step |
+| peaking under mismatch, 10 samples at tt | at most 0.5 dB | 0.28 dB worst | extracted, step |
+| input-referred offset sigma, 30 samples at tt | at most 4 mV | 2.80 mV | extracted, offset |
+| HD3, 1 MHz, 200 mVppd | at most -50 dBc | -69.2 to -63.4 dBc | model |
+| HD3 stretch aim | at most -60 dBc | met at every corner (-63.4 dBc worst) | model |
+| power at tt, clock, sequencer and reference included | at most 1.1 mW | 0.42 mW | extracted, function |
+| model's -3 dB frequency against the transistors', tt | within 3 % | 1.17 % (4.886 against 4.943 MHz) | model and extracted |
+| passband gain at 1 MHz | 3 to 9 dB | 4.95 to 7.71 dB | extracted, function |
+| CMFB phase margin | at least 45 deg | 58.0 to 70.0 deg | extracted, cmfb |
+| input-referred noise, 10 kHz to 5 MHz (an estimate from .noise, switches held) | none | 125 to 154 uV rms | extracted, noise |
 | sequencer bench failures | 0 | 0 | RTL |
 | sequencer outputs unknown after reset | 0 | 0 | RTL |
 | sequencer slack, slow and fast Liberty, 5 % derate | at least 0 | 0.346 ns and 0.112 ns | flow |
 | routing and DRC violations of the sequencer block | 0 | 0 | flow |
-| sinks' lowest drain voltage | at least 7 kT/q | 7.13 to 7.97 kT/q | schematic, gm_dr1 |
+| sinks' room, n1's lowest excursion | at least 7 kT/q | 7.18 to 8.36 kT/q | schematic, gm_dr1 |
 | follower source headroom, n3 at 0.38 V | at least 0.18 V | 0.23 to 0.65 V | schematic, follower_dc |
+| share of signal current in the fold sinks | at most 5 % | 0.51 to 0.75 % | schematic, gm_dr1 |
+| transconductor HD3, 1 MHz, 200 mVppd | at most -62 dBc | -71.2 to -63.0 dBc | schematic, gm_dr1 |
+| transconductor output conductance, a side | at most 8 uS | 1.31 to 2.75 uS | schematic, gm_dr1 |
+| n1 common mode less vcm_ref | -3 to 3 mV | -0.76 to 1.61 mV | schematic, gm_dr1 |
+| whole filter HD3 on transistors | at most -56 dBc | -65.7 to -56.8 dBc | extracted, function |
+| HD3 on the model, with margin | at most -58 dBc | -69.2 to -63.4 dBc | model |
+| power at tt, the plan's budget | at most 0.45 mW | 0.42 mW | extracted, function |
 | -3 dB frequency of the core alone | 4.6 to 5.6 MHz | 5.09 to 5.12 MHz | extracted core, core bench |
 
-The supply power is 0.29 to 0.40 mW over the corners (function bench). The
-one case listed as unmet lies outside the sign-off's corners: at ff, 85 C and
-1.08 V the whole filter's transistor HD3 is -49.8 dBc and the model's
--50.3 dBc, against -50 (notes/crossings.md).
+The rows from "share of signal current" down to "power at tt, the plan's
+budget" are the project's own, beyond the specification. The supply power
+is 0.36 to 0.48 mW over the corners (function bench). At the crossing
+hot_slow_passives (ff, 85 C, 1.08 V with slow passives), outside the
+sign-off's corners, the figures are in notes/crossings.md.
 
 ## Curves
 
@@ -114,18 +122,22 @@ itself.
 
 The model takes the transconductor's current over input and node voltage,
 the sinks' tail included, and solves the charge equations phase by phase. Its
-HD3 follows the transistors' within 1.2 dB at every corner (1 MHz,
-200 mVppd, the same run):
+HD3 and the transistors' at 1 MHz, 200 mVppd, in the same run:
 
 | corner | model (dBc) | transistors, function bench (dBc) |
 |---|---|---|
-| tt | -58.2 | -58.0 |
-| slow_cold | -60.2 | -59.0 |
-| fast_hot | -52.5 | -52.2 |
-| cold_fast_passives | -56.3 | -55.1 |
+| tt | -66.9 | -65.7 |
+| slow_cold | -69.2 | -63.9 |
+| fast_hot | -64.1 | -62.9 |
+| cold_fast_passives | -63.4 | -56.8 |
+| fast_hot_low_supply | -63.5 | -61.1 |
 
-HD3 is worst when hot, where the node common mode is highest and the PMOS
-pair has the least source-drain voltage at the top of the swing.
+The model follows the transistors within 1.2 dB at tt and the hot corners.
+At the cold corners the transistors read 5 to 7 dB more, and the transconductor
+alone reads -71.2 and -63.0 dB there (gm_dr1): the rest comes from the core's
+switches and the follower, which the model takes as separate curves and
+which were not split further. HD3 is worst at cold_fast_passives, where the
+node swing is widest and the switches' resistance highest.
 
 ## Power-down
 
@@ -134,30 +146,89 @@ opens, and the bias cell cuts its branches. The 10 uA reference keeps
 flowing into iref, and the clock buffer ahead of the clock gate keeps
 toggling while clk runs. In a transient at tt with the clock running
 (`signoff sim signoff/bierot.toml pd_current --corner tt`, schematic blocks
-with the extracted core), the supply draws 8.7 uA besides the 10 uA
-reference in power-down, against 274 uA running. Releasing pd restarts the
+with the extracted core, run on commit af5e703), the supply draws 11.6 uA
+besides the 10 uA reference in power-down, against 340 uA running. Before the
+fold it drew 8.7 and 274 uA; which of the new branches leaks the extra
+2.9 uA was not traced. Releasing pd restarts the
 ring where it stopped.
 
 ## Passband gain over corners
 
 The passband gain is Gm Req, less the share of n1's current that the
 transconductor's own output conductance takes, times the follower's gain
-(0.99). Gm follows the rppd degeneration and the pair's own transconductance,
-and Req = 1/(fr Cr) follows the cmim rotating capacitors. With fast passives
-at -40 C (cold_fast_passives) Gm is 14 % higher and Cr 8 % lower than at tt,
-so the gain is 1.6 dB higher. At slow_cold Cr is 8 % higher while the cold
-pair holds Gm, so the gain is 0.6 dB lower.
+(0.99). Gm follows the rppd degeneration, and Req = 1/(fr Cr) follows the
+cmim rotating capacitors. With fast passives at -40 C (cold_fast_passives)
+Gm is 14 % higher and Cr 8 % lower than at tt, so the gain is 1.8 dB higher.
+At slow_cold Cr is 8 % higher and Gm 4 % lower, so the gain is 1.0 dB lower.
 
 | corner | Gm (uS, model bench) | Cr (fF, model bench) | gain (dB, function bench) |
 |---|---|---|---|
-| tt | 68.6 | 216 | 5.1 |
-| slow_cold | 69.5 | 234 | 4.5 |
-| fast_hot | 68.8 | 197 | 5.7 |
-| cold_fast_passives | 77.9 | 198 | 6.7 |
+| tt | 70.8 | 216 | 5.9 |
+| slow_cold | 68.1 | 234 | 4.9 |
+| fast_hot | 74.5 | 197 | 7.0 |
+| cold_fast_passives | 80.6 | 198 | 7.7 |
+| fast_hot_low_supply | 73.9 | 198 | 6.9 |
 
-The gain is under the ideal 6 dB at tt because the transconductor's output
-conductance shares n1's current with Req, and Gm was not raised to win it
-back, since that would cost HD3.
+## The folded transconductor
+
+The input pair drains into two fold nodes, each held by an NMOS sink. An NMOS
+cascode carries the signal current from each fold node up to n1, and a
+cascoded PMOS source feeds n1 from vdd. The pair's drains therefore no
+longer ride on n1, and its source-drain voltage stays at 0.41 V or more at
+every corner and crossing, against 0.21 V at ff, 85 C, 1.08 V before the
+fold. A booster amplifier on
+each cascode's gate holds its fold node at the sink reference's own drain
+voltage, so the sinks take under 1 % of the signal current and their mirror
+ratio holds. The CMFB trims the sinks and puts n1's common mode within 2 mV
+of vcm_ref. The pair, its tails and its degeneration form one group of
+devices apart from the sinks, sources and CMFB.
+
+The fold changed the following, at the same rows and benches (this page's
+CI run at five corners, against the CI run of commit 3185436, before the
+fold, at four):
+
+| quantity | before the fold | folded | from |
+|---|---|---|---|
+| transconductor HD3, 200 mVppd | -54.3 to -61.9 dBc | -63.0 to -71.2 dBc | schematic, gm_dr1 |
+| pair's least source-drain voltage | 0.21 V (ff, 85 C, 1.08 V, make crossings) | 0.42 V | schematic, gm_dr1 |
+| whole filter HD3, 200 mVppd | -52.2 to -59.0 dBc | -56.8 to -65.7 dBc | extracted, function |
+| output conductance, a side | 6.5 to 7.7 uS | 1.3 to 2.8 uS | schematic, gm_dr1 |
+| passband gain | 4.5 to 6.7 dB | 4.9 to 7.7 dB | extracted, function |
+| n1 common mode less vcm_ref | 0.5 to 20 mV | -0.8 to 1.6 mV | schematic, gm_dr1 |
+| transconductor current | 100 uA | 165 uA | schematic, gm_dr1 |
+| power at tt | 0.34 mW | 0.42 mW | extracted, function |
+| offset sigma, 30 samples at tt | 1.31 mV | 2.80 mV | extracted, offset |
+| noise estimate at tt | 86 uV rms | 149 uV rms | extracted, noise |
+
+The lower output conductance raised the passband gain by 0.4 to 1.0 dB. The
+boosters and the PMOS sources add noise at n1, and the sources' and trim
+pair's mismatch adds offset: both are the price of the headroom and the
+linearity.
+
+## Sampling the output
+
+Each rotation step moves the outputs about 0.9 to 2 ns after clk's rising
+edge, when the phases change, and the follower then settles for the rest of
+the 6.25 ns period. The ADC's sampler should hold about 0.5 ns after a rising
+edge of clk: the output has then settled on the last step and the phases
+have not yet moved. The function bench holds there, and in the CI run it
+read the held sample's error against the step's settled value for every
+place of the hold edge (rms over 1 us of a 1 MHz 200 mVppd tone, the bench
+sampler's own tracking lag included):
+
+| corner | step after clk's rising edge (ns) | error, hold at 0 ns (mV) | at 0.5 ns (mV) | at 1 ns (mV) | at 2 ns (mV) | at 6 ns (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.24 | 1.10 | 0.90 | 1.22 | 5.69 | 1.23 |
+| slow_cold | 1.99 | 1.92 | 1.66 | 2.23 | 6.87 | 2.09 |
+| fast_hot | 0.89 | 0.32 | 0.40 | 6.68 | 4.18 | 0.41 |
+| cold_fast_passives | 1.91 | 3.74 | 3.38 | 4.39 | 10.4 | 3.95 |
+| fast_hot_low_supply | 1.24 | 0.76 | 0.63 | 0.68 | 5.61 | 0.90 |
+
+A hold edge later than 0.8 ns after the rising edge can fall into a step at
+fast corners (fast_hot), where the error reaches 6.7 mV. The errors at
+cold_fast_passives are mostly the bench sampler's own tracking lag, since its
+switch is slow there. For scale, the output swings about 200 mV peak,
+differential, at tt for a 200 mVppd input.
 
 ## Changes from the ideal architecture
 
@@ -177,20 +248,21 @@ as follows.
 - **Node common mode rising with temperature.** The sinks' current falls
   exponentially as their drain voltage nears zero, which is odd in the swing
   and would give HD3 near -30 dBc at 0.2 V common mode. The bias cell makes
-  vcm_ref = 0.12 V + 7 kT/q, so the lowest excursion stays 7 kT/q above
-  ground at every temperature. The nodes sit at 0.26 to 0.34 V (model bench,
-  vcm_v).
+  vcm_ref a constant part from an rppd plus two PTAT steps, at least
+  0.12 V + 7 kT/q at every corner, so the lowest excursion stays over 7 kT/q
+  above ground at every temperature. vcm_ref reads 0.263 to 0.362 V over the
+  corners (`signoff sim signoff/bierot.toml bias_dc`, schematic).
 - **The loss on n1 and the ratio re-centre.** The transconductor's output
-  conductance loads n1 beside Req and damps the first pole. With the sinks
-  under a cascode it is 6.5 to 7.7 uS a side. The capacitors were re-centred
+  conductance loads n1 beside Req and damps the first pole. With the folded
+  transconductor it is 1.3 to 2.8 uS a side. The capacitors were re-centred
   by ratio, not scaled together, because what rides on each rotating
   capacitor does not scale: C1, C2 and C3 are 24, 5 and 5 units of one
   7.7 um cmim (about 2.16, 0.45 and 0.45 pF drawn), and Cr is 2 units.
-- **Split sinks.** About 24 uA of each side's 30 uA sink current is a fixed
-  mirror outside the common-mode loop, and about 6 uA is a trim pair driven
+- **Folded transconductor with split sinks.** The pair folds into NMOS-sunk
+  nodes (see the section above). 30 uA of each fold node's 55 uA is a fixed
+  mirror outside the common-mode loop, and about 24 uA is a trim pair driven
   by the CMFB. The fixed share sets the common mode at once after a supply
-  ramp, and the trim keeps the CMFB's node light, so the loop has 65 to 67
-  degrees of phase margin.
+  ramp.
 - **Minimum PMOS switches.** The nodes sit below 0.5 V, where only the NMOS
   of each transmission gate conducts. The PMOS half is kept at minimum size,
   with its well on vdd, to balance the NMOS's charge injection.

@@ -78,3 +78,16 @@ full load and fit only if the last function runs do not trail. It resolves
 the flips less finely than 1e-4 did (largest step change 0.76 V against
 0.58 V, notes/sim-timestep-rst-n.md) and it has been run on step at tt only
 (4.99323 MHz, 0.20339 dB, 5.08093 dB), so it is not adopted.
+
+## CI with five corners
+
+A clean-clone `.ci/run` (empty HOME) of the commit that folded the
+transconductor, with chgtol 1e-15 in every whole-filter deck, took 2613 s
+(43.6 minutes) on 8 cores and 304 CPU-minutes; the spec check of
+signoff/bierot.toml took 2468 s of it. The estimate above (416 CPU-minutes
+for the four decks) took its per-run times from the four-corner CI, measured
+on a busier machine: in this run an offset sample took 4 to 5 CPU-minutes, a
+step run about 5, and tone30 and function at slow_cold 9.9 and 9.5, the
+longest single runs (ps sampled every 15 s from 8 minutes into the run). The
+function runs started last, at 30 to 32 minutes into the spec check, and
+the one at cold_fast_passives ended it at 41 minutes.
