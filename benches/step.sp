@@ -1,11 +1,14 @@
 * step: step response of the whole filter
 .include ../circuits/bierot.spice
 
-* input step at 600 ns, 40 mV differential
+* input step at 450 ns, 0 to 40 mV differential
 * Small, so that the nodes stay near their centre (a full-scale step reads a
-* large-signal corner); 450 ns of settling before it, 600 ns of response after.
-VINP ip 0 PWL(0 0.19 600n 0.19 600.1n 0.21)
-VINN in 0 PWL(0 0.21 600n 0.21 600.1n 0.19)
+* large-signal corner). The input is held at zero through the start-up, whose
+* differential part then lies within 0.1 % of the step by 350 ns, where a held
+* input's own response would still be 1 % off (notes/deck-windows.md);
+* 600 ns of response follow the step.
+VINP ip 0 PWL(0 0.2 450n 0.2 450.1n 0.22)
+VINN in 0 PWL(0 0.2 450n 0.2 450.1n 0.18)
 .include common.spice
 
 .control
@@ -20,7 +23,7 @@ option reltol=1e-3 chgtol=1e-15
 
 * run, then hand step.dat to benches/step_post.py
 save v(inp) v(inn) v(outp) v(outn)
-tran 0.25n 1.2u
+tran 0.25n 1.05u
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(inp) v(inn) v(outp) v(outn)

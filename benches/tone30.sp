@@ -1,16 +1,15 @@
 * tone30: rejection of a 30 MHz tone
 .include ../circuits/bierot.spice
 
-* passband reference, then the tone
-* The reference is a held +-10 mV (small, so the nodes stay near their centre),
-* read over 450-600 ns and 900-1050 ns. The 100 mVppd tone starts at 1050 ns and
-* is read over 1.35-1.95 us, once its start transient has died away. Each half of
-* that window is 9 periods of 30 MHz and 4 of the ring's 75 ns two-lap pattern,
-* whose 26.7 MHz tone a drawn core carries (notes/tone30-ring-pattern.md).
-VINPH ip ipt PWL(0 5m 600n 5m 600.1n -5m 1050n -5m 1050.1n 0)
-VINPT ipt 0 SIN(0.2 25m 30meg 1050n)
-VINNH in int PWL(0 -5m 600n -5m 600.1n 5m 1050n 5m 1050.1n 0)
-VINNT int 0 SIN(0.2 -25m 30meg 1050n)
+* held reference and tone together
+* A held +20 mV differential gives the passband reference at DC, and the 100 mVppd
+* tone rides on it from the start; both are read over 600-1200 ns. A 300 ns window
+* that starts before 525 ns still reads the tone up to 0.4 dB high
+* (notes/deck-windows.md). The window and each half of it are whole periods of
+* 30 MHz, of 25 ns and of the ring's 75 ns two-lap pattern, whose 26.7 MHz tone
+* a drawn core carries (notes/tone30-ring-pattern.md).
+VINPT ip 0 SIN(0.21 25m 30meg 0)
+VINNT in 0 SIN(0.19 -25m 30meg 0)
 .include common.spice
 
 .control
@@ -25,7 +24,7 @@ option reltol=1e-3 chgtol=1e-15
 
 * run, then hand tone30.dat to benches/tone30_post.py
 save v(inp) v(inn) v(outp) v(outn)
-tran 0.25n 1.95u
+tran 0.25n 1.2u
 set wr_singlescale
 set wr_vecnames
 wrdata tone30.dat v(inp) v(inn) v(outp) v(outn)

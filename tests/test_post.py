@@ -259,41 +259,36 @@ def test_coarse_time_steps_fail():
 # ---- tone cases -------------------------------------------------------------
 
 F30 = 30e6
-REF_HI = (75e-9, 175e-9)
-REF_LO = (275e-9, 375e-9)
-TONE = (450e-9, 1050e-9)
-TONE_AT = 400e-9
+HOLD = 0.02
+WINDOW30 = (450e-9, 1050e-9)
 
 
-def tone30_case(att_db=42.0, gain=2.0, amp=0.01, seed=5, rip=0.2e-3,
-                extra=None):
-    """+10 mV to 200 ns, -10 mV to 400 ns, then a 30 MHz tone; the output
-    is gain x the held input, then the tone attenuated by att_db (phase
-    0.7 rad), held on the staircase."""
-    t = timebase(1100e-9, seed, extra=(200e-9, 200e-9 + RISE, TONE_AT))
+def tone30_case(att_db=42.0, gain=2.0, amp=0.025, hold=HOLD, seed=5,
+                rip=0.2e-3, extra=None):
+    """A held input with a 30 MHz tone riding on it from the start; the
+    output is gain x the held input plus the tone attenuated by att_db
+    (phase 0.7 rad), held on the staircase."""
+    t = timebase(1100e-9, seed)
     a_out = gain * amp * 10 ** (-att_db / 20)
 
     def vid_of(x):
-        held = amp - 2 * amp * np.clip((x - 200e-9) / RISE, 0, 1)
-        return np.where(x < TONE_AT, held,
-                        amp * np.sin(2 * np.pi * F30 * (x - TONE_AT)))
+        return hold + amp * np.sin(2 * np.pi * F30 * x)
 
     def vod_of(x):
-        return np.where(x < TONE_AT, gain * vid_of(x),
-                        a_out * np.sin(2 * np.pi * F30 * (x - TONE_AT) + 0.7))
+        return gain * hold + a_out * np.sin(2 * np.pi * F30 * x + 0.7)
     vid = vid_of(t)
     vod = staircase(t, vod_of) + ripple(t, rip)
     if extra is not None:
         vod = vod + extra(t)
-    hold = sinc(F30 * T_CLK) * sinc(F30 * EDGE)
+    held = sinc(F30 * T_CLK) * sinc(F30 * EDGE)
     return (t, vid, vod), 20 * math.log10(gain), \
-        20 * math.log10(gain * 10 ** (-att_db / 20) * hold)
+        20 * math.log10(gain * 10 ** (-att_db / 20) * held)
 
 
-def tone30_figures(case, ref_hi=REF_HI, ref_lo=REF_LO, tone=TONE):
+def tone30_figures(case, window=WINDOW30):
     t, vid, vod = case
-    g_pass = tone30_post.passband(t, vid, vod, ref_hi, ref_lo)
-    g_tone = tone30_post.tone_gain(t, vid, vod, tone, F30)
+    g_pass = tone30_post.passband(t, vid, vod, window, F30)
+    g_tone = tone30_post.tone_gain(t, vid, vod, window, F30)
     return g_pass, g_tone
 
 
@@ -307,63 +302,73 @@ def test_tone30_known_attenuation(att_db):
     assert rejection == pytest.approx(pass_db - tone_db, abs=0.01)
 
 
+@pytest.mark.parametrize("gain", [2.0, 1.0])
+def test_tone30_passband_follows_the_gain(gain):
+    case, pass_db, _ = tone30_case(gain=gain)
+    g_pass, _ = tone30_figures(case)
+    assert g_pass == pytest.approx(gain, rel=2e-3)
+
+
 @pytest.mark.parametrize("rate", [+1, -1])
 def test_tone30_unsteady_tone_fails_both_ways(rate):
     # the tone's own amplitude growing or dying by 2.5 dB over the window
     def swell(t):
-        a = 10 ** (-42 / 20) * 2 * 0.01
-        k = np.clip((t - TONE[0]) / (TONE[1] - TONE[0]), 0, 1) - 0.5
+        a = 10 ** (-42 / 20) * 2 * 0.025
+        k = np.clip((t - WINDOW30[0]) / (WINDOW30[1] - WINDOW30[0]), 0, 1) - 0.5
         env = 10 ** (rate * 2.5 / 20 * k) - 1
-        return np.where(t < TONE_AT, 0.0, env * a *
-                        np.sin(2 * np.pi * F30 * (t - TONE_AT) + 0.7))
+        return env * a * np.sin(2 * np.pi * F30 * t + 0.7)
     case, _, _ = tone30_case(extra=swell)
     with pytest.raises(wave.PostError, match="not steady"):
         tone30_figures(case)
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_tone30_unsettled_reference_fails_both_ways(sign):
+    # the held output still creeping with a 300 ns time constant
+    def creep(t):
+        return sign * 0.5 * 2 * HOLD * np.exp(-t / 300e-9) * 3
+    case, _, _ = tone30_case(extra=creep)
+    with pytest.raises(wave.PostError, match="not settled"):
+        tone30_figures(case)
+
+
 def test_tone30_dying_start_transient_fails():
-    # the filter's ring at 4 MHz after the tone starts, not yet died away
+    # the filter's ring at 4 MHz after start-up, not yet died away
     def ring(t):
-        x = np.maximum(t - TONE_AT, 0)
-        return np.where(t < TONE_AT, 0.0, 2e-3 * np.exp(-x / 80e-9) *
+        x = np.maximum(t - 400e-9, 0)
+        return np.where(t < 400e-9, 0.0, 2e-3 * np.exp(-x / 80e-9) *
                         np.sin(2 * np.pi * 4e6 * x))
     case, _, _ = tone30_case(extra=ring)
-    with pytest.raises(wave.PostError, match="not steady"):
+    with pytest.raises(wave.PostError, match="not steady|not settled"):
         tone30_figures(case)
 
 
 def test_tone30_swaps_change_sign_not_gain():
     (t, vid, vod), _, _ = tone30_case()
     g_pass, g_tone = tone30_figures((t, vid, vod))
-    assert g_pass == pytest.approx(2.0, rel=1e-3)
+    assert g_pass == pytest.approx(2.0, rel=2e-3)
     for sv, so in ((-1, 1), (1, -1)):
         p, q = tone30_figures((t, sv * vid, so * vod))
         assert p == pytest.approx(-g_pass, rel=1e-9)
         assert q == pytest.approx(-g_tone, rel=1e-9)
-    # the references given the other way round: same magnitude
-    p, _ = tone30_figures((t, vid, vod), ref_hi=REF_LO, ref_lo=REF_HI)
-    assert p == pytest.approx(g_pass, rel=1e-9)
 
 
 def test_tone30_bad_windows_fail():
     case, _, _ = tone30_case()
-    for kw, match in ((dict(tone=(450e-9, 1060e-9)), "whole"),  # 18.3 periods
-                      (dict(tone=(450e-9, 550e-9 + 100e-9 / 3)), "whole"),
-                      (dict(tone=(450e-9, 650e-9)), "rotation laps"),  # 2.7 laps
-                      (dict(tone=(900e-9, 1200e-9)), "outside"),
-                      (dict(tone=(450e-9, 750e-9)), "half"),  # 4.5 periods a half
-                      (dict(ref_hi=(75e-9, 185e-9)), "whole"),
-                      (dict(ref_hi=(100e-9, 250e-9)), "not held"),
-                      (dict(ref_lo=(-25e-9, 75e-9)), "outside")):
+    for window, match in (((450e-9, 1060e-9), "whole"),  # 18.3 periods
+                          ((450e-9, 550e-9 + 100e-9 / 3), "whole"),
+                          ((450e-9, 650e-9), "rotation laps"),  # 2.7 laps
+                          ((900e-9, 1200e-9), "outside"),
+                          ((450e-9, 750e-9), "half")):  # 4.5 periods a half
         with pytest.raises(wave.PostError, match=match):
-            tone30_figures(case, **kw)
+            tone30_figures(case, window)
 
 
 def test_tone30_rotation_pattern_is_left_out():
     # a 26.7 MHz tone of a quarter of the 30 MHz output, as a drawn core's ring
     # pattern gives: no effect over whole laps, a wrong figure over 200 ns
     def pattern(t):
-        a = 0.25 * 10 ** (-42 / 20) * 2 * 0.01
+        a = 0.25 * 10 ** (-42 / 20) * 2 * 0.025
         return a * np.sin(2 * np.pi * 160e6 / 6 * t + 0.3)
     clean, _, _ = tone30_case()
     case, _, _ = tone30_case(extra=pattern)
@@ -376,9 +381,22 @@ def test_tone30_rotation_pattern_is_left_out():
     assert abs(wave.db(wrong) - wave.db(g_clean)) > 0.2
 
 
+def test_tone30_no_held_input_fails():
+    case, _, _ = tone30_case(hold=0.0)
+    with pytest.raises(wave.PostError, match="no passband reference"):
+        tone30_figures(case)
+
+
+def test_tone30_moving_input_fails():
+    (t, vid, vod), _, _ = tone30_case()
+    vid = vid + np.where(t > 800e-9, 0.5 * HOLD, 0.0)
+    with pytest.raises(wave.PostError, match="not held"):
+        tone30_figures((t, vid, vod))
+
+
 def test_tone30_no_tone_fails():
     (t, vid, vod), _, _ = tone30_case()
-    vid = np.where(t < TONE_AT, vid, 0.0)
+    vid = np.full_like(vid, HOLD)
     with pytest.raises(wave.PostError, match="no input tone"):
         tone30_figures((t, vid, vod))
 
@@ -587,7 +605,7 @@ def test_read_keeps_last_of_equal_times(tmp_path):
 
 # ---- the scripts as signoff runs them ---------------------------------------
 
-TONE30_ARGS = ("--ref-hi", *REF_HI, "--ref-lo", *REF_LO, "--tone", *TONE)
+TONE30_ARGS = ("--window", *WINDOW30)
 FUNCTION_ARGS = ("--window", *WINDOW)
 
 
@@ -704,8 +722,7 @@ def test_missing_file_and_column_fail(rundir, tmp_path, script, name, args):
 
 def test_scripts_refuse_bad_windows(rundir):
     d, _ = rundir
-    assert_fails(run_script("tone30_post.py", d, "--ref-hi", *REF_HI,
-                            "--ref-lo", *REF_LO, "--tone", 450e-9, 660e-9))
+    assert_fails(run_script("tone30_post.py", d, "--window", 450e-9, 660e-9))
     assert_fails(run_script("function_post.py", d, "--window",
                             1.0e-6, 1.95e-6))
     assert_fails(run_script("function_post.py", d, "--window", 1.5e-6,

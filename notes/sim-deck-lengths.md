@@ -1,5 +1,8 @@
 # Whole-filter deck lengths have no slack
 
+Superseded in part: notes/deck-windows.md moves the offset, step and tone30
+windows earlier with the input held at zero through the start-up.
+
 Question: can the step, offset, tone30 and function decks simulate less time?
 Their windows were checked against the settling they read, on the
 schematic-block filter with the drawn core (`signoff sim signoff/bierot.toml
