@@ -6,9 +6,9 @@
 * 153 ns, between clock edges; pd low. The 160 MHz clock comes through 50 ohm
 * with 100 ps edges; rst_n and pd through 1 kOhm. iref: 10 uA drawn from the
 * supply, so the supply current holds it. The outputs drive the ADC's sampler:
-* a transmission gate and a 1 pF cmim per side, tracking half of each 40 MHz
-* period. The deck's own sources drive ip and in (0.2 V common mode), which
-* reach the IP through 100 ohm per side.
+* a bootstrapped NMOS switch and a 1 pF cmim per side (benches/sampler.spice),
+* tracking half of each 40 MHz period. The deck's own sources drive ip and in
+* (0.2 V common mode), which reach the IP through 100 ohm per side.
 VVDD vdd 0 PWL(0 0 100n {vdd})
 VRST rst_s 0 PWL(0 0 153n 0 153.1n {vdd})
 RRST rst_s rst_n 1k
@@ -23,11 +23,8 @@ XDUT vdd 0 inp inn clk rst_n pd iref outp outn bierot
 * the ADC's sampler, one per side: tracks for 12.5 ns of each 25 ns
 * It holds 0.5 ns after a clk rising edge, where the output has settled and the
 * phases have not yet moved (function bench, held_error_mv).
+.include sampler.spice
 VTRK trk 0 PULSE(0 {vdd} 0.45n 100p 100p 12.4n 25n)
 VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
-XSNP outp trk sp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSPP outp trkb sp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCSP sp 0 cap_cmim w=25.8u l=25.8u
-XSNN outn trk sn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSPN outn trkb sn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCSN sn 0 cap_cmim w=25.8u l=25.8u
+XSAMPP outp sp trk trkb vdd 0 adc_sampler
+XSAMPN outn sn trk trkb vdd 0 adc_sampler

@@ -631,7 +631,7 @@ def test_function_script(rundir):
     p = run_script("function_post.py", d, *FUNCTION_ARGS)
     assert p.returncode == 0, p.stderr
     got = parse(p.stdout)
-    assert set(got) == {"gain_db", "hd2_dbc", "hd3_dbc"}
+    assert set(got) == {"gain_db", "hd2_dbc", "hd3_dbc", "out_cm_v", "out_min_v", "out_max_v"}
     for k, v in expect["function"].items():
         assert got[k] == pytest.approx(v, abs=0.05)
 

@@ -1,0 +1,118 @@
+* sampler: the ADC's switch over the outputs' range
+
+.include ../../circuits/follower.spice
+.include ../sampler.spice
+
+* range: a follower with n3 at the node range's ends, into 1 pF a side
+VDD vdd 0 {vdd}
+VR3P r3p 0 0.38
+VR3N r3n 0 0.14
+IBR ibr 0 10u
+XR vdd 0 r3p r3n ibr rtop rbottom bierot_follower
+CRT rtop 0 1p
+CRB rbottom 0 1p
+
+* Ron: one sampler tracking a level, with 1 mV across its switch
+VA a 0 0.7
+VB b 0 0.699
+XRON a bm trk trkb vdd 0 adc_sampler
+VM bm b 0
+
+* hold error: a follower swept over the node range by a 1 MHz tone, sampled as in
+* the filter's benches (tracks 12.5 ns of each 25 ns, holds 13 ns into the frame)
+VS3P s3p 0 SIN(0.26 0.12 1meg)
+VS3N s3n 0 SIN(0.26 -0.12 1meg)
+IB ib 0 10u
+XF vdd 0 s3p s3n ib outp outn bierot_follower
+XSP outp sp trk trkb vdd 0 adc_sampler
+XSN outn sn trk trkb vdd 0 adc_sampler
+VTRK trk 0 PULSE(0 {vdd} 0.45n 100p 100p 12.4n 25n)
+VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
+
+.control
+set num_threads=1
+
+* find the outputs' range at this corner
+op
+let low = v(rbottom)
+let high = v(rtop)
+echo "out_low_v = $&low"
+echo "out_high_v = $&high"
+
+* sweep Ron over the range in eight steps, read 0.2 ns before the hold edge.
+* Each tran opens a new plot, so the loop's state is kept in variables.
+set range_low = "$&low"
+set range_high = "$&high"
+set ron_max = 0
+foreach step 0 1 2 3 4 5 6 7 8
+  let level = $range_low + ($range_high - $range_low)*$step/8
+  alter va dc=$&level
+  let level_b = level - 0.001
+  alter vb dc=$&level_b
+  tran 0.05n 40n
+  meas tran current find i(vm) at=37.8n
+  let ron = 0.001/current
+  if $step = 0
+    echo "ron_low_ohm = $&ron"
+  end
+  if $step = 8
+    echo "ron_high_ohm = $&ron"
+  end
+  if ron > $ron_max
+    set ron_max = "$&ron"
+  end
+end
+echo "ron_max_ohm = $ron_max"
+
+* track the tone, then read 40 hold edges over 0.2-1.2 us
+tran 0.05n 1.21u
+let omega = 2*pi*1e6
+let frame = 0
+let error_max = 0
+let error_sum = 0
+let held_c1 = 0
+let held_s1 = 0
+let held_c3 = 0
+let held_s3 = 0
+let out_c1 = 0
+let out_s1 = 0
+let out_c3 = 0
+let out_s3 = 0
+while frame < 40
+  let edge = 200n + 25n*frame + 13n
+  let settled = edge + 0.5n
+  meas tran held_p find v(sp) at=$&settled
+  meas tran held_n find v(sn) at=$&settled
+  meas tran out_p find v(outp) at=$&edge
+  meas tran out_n find v(outn) at=$&edge
+  let held = held_p - held_n
+  let out = out_p - out_n
+  let error = held - out
+  let error_sum = error_sum + error*error
+  if abs(error) > error_max
+    let error_max = abs(error)
+  end
+  let held_c1 = held_c1 + held*cos(omega*edge)
+  let held_s1 = held_s1 + held*sin(omega*edge)
+  let held_c3 = held_c3 + held*cos(3*omega*edge)
+  let held_s3 = held_s3 + held*sin(3*omega*edge)
+  let out_c1 = out_c1 + out*cos(omega*edge)
+  let out_s1 = out_s1 + out*sin(omega*edge)
+  let out_c3 = out_c3 + out*cos(3*omega*edge)
+  let out_s3 = out_s3 + out*sin(3*omega*edge)
+  let frame = frame + 1
+end
+
+* error of the held differential sample against the output at its hold edge
+let error_max_mv = error_max*1e3
+let error_rms_mv = sqrt(error_sum/40)*1e3
+echo "hold_error_max_mv = $&error_max_mv"
+echo "hold_error_rms_mv = $&error_rms_mv"
+
+* HD3 of the held samples and of the output read at the same edges
+let held_hd3 = 20*log10(sqrt(held_c3^2 + held_s3^2)/sqrt(held_c1^2 + held_s1^2))
+let out_hd3 = 20*log10(sqrt(out_c3^2 + out_s3^2)/sqrt(out_c1^2 + out_s1^2))
+echo "held_hd3_dbc = $&held_hd3"
+echo "out_hd3_dbc = $&out_hd3"
+.endc
+.end

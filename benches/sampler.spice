@@ -1,0 +1,36 @@
+* adc_sampler: the ADC's bootstrapped input switch and hold capacitor
+
+* A bench element, not part of the IP: the load that the outputs drive. A
+* transmission gate cannot cover the outputs' 0.6 to 0.85 V at ss, -40 C and
+* 1.08 V, where the NMOS and PMOS thresholds add up to more than the supply,
+* so the switch is one NMOS whose gate is lifted to in + vdd while it tracks.
+* trk high tracks, trkb is its complement; the sample is held on the falling
+* edge of trk.
+.subckt adc_sampler in held trk trkb vdd vss
+
+* switch: 5 um for about 0.2 kOhm with vdd across its gate, so that the
+* follower's own output resistance sets the settling
+XMS in gate held vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* bootstrap capacitor: 0.4 pF, about eight times the gate's load, so the gate
+* rises to in + 0.9 vdd
+XCB top bot cap_cmim w=16.3u l=16.3u
+
+* hold: the capacitor charges to vdd and the gate is pulled to vss. The
+* cascode keeps the pull-down's drain below vdd while the gate is lifted.
+XMCHG vdd gate top top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBOT bot trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCAS gate vdd mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOFF mid trkb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* track: the capacitor is placed between in and the gate. The top switch's
+* gate follows the bottom plate, which keeps its own gate-source voltage at vdd.
+XMTOP gate pg top top sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIN in gate bot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPGH pg trk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPGK pg trk bot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPGB pg gate bot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold capacitor, 1 pF
+XCH held vss cap_cmim w=25.8u l=25.8u
+.ends adc_sampler
