@@ -185,7 +185,7 @@ def output_range(t, outp, outn, window):
 def figures(argv):
     ap = argparse.ArgumentParser(
         prog="function_post.py",
-        description="Gain and harmonic distortion of the function bench's tone, "
+        description="Gain and harmonic distortion of the function bench's tone,\n"
                     "on the outputs and on the ADC's held samples.",
         epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--data", default="function.dat",

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Step bench: -3 dB frequency, passband peaking and DC gain of the filter
-from its response to a differential input step.
-
-    python3 benches/step_post.py [--data step.dat] [--step-at 600e-9]
-
-The deck steps vid = v(inp) - v(inn) by 40 mV (100 ps edge) at --step-at and
-runs on until the response has settled; vod = v(outp) - v(outn). The edge
-is found (rising or falling) within 5 ns of --step-at; te is its midpoint.
-Baseline and final are means over the 100 ns that end 1 ns before te and the
-last 100 ns of the data (whole 25 ns periods of the staircase and the
-sampler's disturbance); the 25 ns means in each may spread by at most 2% of
-the output step, or the response has not settled. With S = final - baseline
-the output step and g = vod - final (zero once settled, so also beyond the
-data), the frequency response is the Fourier transform of dvod/dt over the
-input step dVid, by parts:
-
-    H(f) = (S + j 2 pi f  integral_te^T g(t) exp(-j 2 pi f (t - te)) dt) / dVid
-
-so H(0) = S / dVid. The integral is exact for the straight lines between
-ngspice's points. Prints f3db_mhz (first frequency where |H/H(0)| falls to
-1/sqrt(2), i.e. -3.01 dB), peaking_db (the largest |H/H(0)| in dB below that
-frequency; 0 for a monotonic response) and dc_gain_db (|S / dVid|).
-"""
+"""Step bench post: -3 dB frequency, peaking and DC gain."""
 
 import argparse
 import math
@@ -176,13 +154,41 @@ def analyse_step(t, vid, vod, step_at):
     }
 
 
+USAGE = """\
+The deck steps vid = v(inp) - v(inn) by 40 mV (100 ps edge) at --step-at and
+runs on until the response has settled; vod = v(outp) - v(outn). The edge is
+found (rising or falling) within 5 ns of --step-at, and te is its midpoint.
+Baseline and final are means over the 100 ns that end 1 ns before te and over
+the last 100 ns of the data (whole 25 ns periods of the staircase and the
+sampler's disturbance). The 25 ns means in each may spread by at most 2 % of
+the output step, or the response has not settled. With S = final - baseline
+and g = vod - final (zero once settled, so also beyond the data), the
+frequency response is the Fourier transform of dvod/dt over the input step
+dVid, by parts:
+
+  H(f) = (S + j 2 pi f  integral_te^T g(t) exp(-j 2 pi f (t - te)) dt) / dVid
+
+so H(0) = S / dVid. The integral is exact for the straight lines between
+ngspice's points. Figures:
+
+  f3db_mhz    first frequency where |H/H(0)| falls to 1/sqrt(2) (-3.01 dB)
+  peaking_db  largest |H/H(0)| in dB below that frequency (0 if monotonic)
+  dc_gain_db  |S / dVid| in dB
+"""
+
+
 def figures(argv):
     ap = argparse.ArgumentParser(
-        prog="step_post.py", description=__doc__.split("\n\n")[0])
+        prog="step_post.py",
+        description="-3 dB frequency, passband peaking and DC gain of the filter\n"
+                    "from its response to a differential input step.",
+        epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--data", default="step.dat",
-                    help="wrdata file, relative to $SIGNOFF_DIR")
+                    help="wrdata file with v(inp) v(inn) v(outp) v(outn), "
+                         "relative to $SIGNOFF_DIR")
     ap.add_argument("--step-at", type=float, default=600e-9,
-                    help="time of the input step (s)")
+                    help="time of the input step (s); its edge is looked for "
+                         "within 5 ns of it")
     args = ap.parse_args(argv)
     w = wave.read_wrdata(wave.data_path(args.data))
     r = analyse_step(w.t, w.diff("v(inp)", "v(inn)"),

@@ -1,19 +1,11 @@
-* bierot: the whole filter, one of I or Q. The top level: decks .include it,
-* signoff lists only its leaf blocks. It includes its blocks and the
-* sequencer's netlist, which `make` synthesises from rtl/seq.sv into
-* build/seq.spice (generated at build time, never committed).
-*
-*   inp, inn   differential input, 0.2 V common mode, at most 200 mVppd
-*   clk        160 MHz rotation clock
-*   rst_n      low: sequencer held in state 0 (one phase closed); released on clk
-*   pd         high: clock gated, every switch open, every bias branch cut
-*   iref       10 uA reference current into the pin
-*   outp, outn buffered n3 nodes, into the ADC's 1 pF sampler
+* bierot: the whole filter, one of I or Q
+
 .include bias.spice
 .include gm.spice
 .include phases.spice
 .include core.spice
 .include follower.spice
+* the sequencer, synthesised by make from rtl/seq.sv (never committed)
 .include ../build/seq.spice
 
 .subckt bierot vdd vss inp inn clk rst_n pd iref outp outn

@@ -1,19 +1,8 @@
 * bierot_core: charge-rotation switches and capacitors
 
-* Rotation: six nodes n1p n2p n3p n1n n2n n3n, each with its history capacitor
-* (C1, C2, C3) to vss, and six rotating capacitors r0..r5. In phase k (one 6.25 ns
-* period of the 160 MHz clock) rc sits at position (k + c) mod 6, so the switch
-* from rc to position j closes in phase (j - c) mod 6. The capacitor that leaves
-* n3p arrives at n1n, and n3n's at n1p: the cross-connection is the inversion.
-*
-* Capacitors are whole numbers of one cap_cmim unit, 7.7 um square (about 90 fF),
-* as layout/core.py draws them; the counts set C1:C2:C3:Cr and so the corner.
-* Top plates on the switch side, bottom plates on vss.
-*
-* Switches: the NMOS conducts over the node range; the PMOS is minimum width and
-* stays off there, kept for feedthrough balance with its well on vdd.
-
 .subckt bierot_core vdd vss p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n1p n1n n3p n3n
+* The capacitor that leaves n3p arrives at n1n, and n3n's at n1p: this
+* cross-connection is the loop's inversion.
 * r0: position (k + 0) mod 6 in phase k
 XT00 r0 n1p p0 pb0 vdd vss bierot_tg
 XT01 r0 n2p p1 pb1 vdd vss bierot_tg
@@ -57,6 +46,9 @@ XT53 r5 n1n p4 pb4 vdd vss bierot_tg
 XT54 r5 n2n p5 pb5 vdd vss bierot_tg
 XT55 r5 n3n p0 pb0 vdd vss bierot_tg
 * rotating capacitors: 2 units each, 180 fF; switches and wiring add ~35 fF (extracted)
+* Every capacitor is whole units of one 7.7 um square cap_cmim (about 90 fF), as
+* layout/core.py draws them, with its bottom plate on vss. The counts set the
+* ratios and so the corner.
 XCR0_0 r0 vss cap_cmim w=7.7u l=7.7u
 XCR0_1 r0 vss cap_cmim w=7.7u l=7.7u
 XCR1_0 r1 vss cap_cmim w=7.7u l=7.7u
@@ -149,6 +141,7 @@ XC3N_4 n3n vss cap_cmim w=7.7u l=7.7u
 .subckt bierot_tg a b g gb vdd vss
 * NMOS 3 um: Ron 1.67 kOhm at 0.38 V at ss, -40 C, 1.08 V (tg_ron), under the 2 kOhm that settles a phase
 XMN a g b vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* PMOS: minimum useful width, off at these voltages; balances part of the NMOS gate feedthrough
+* PMOS: minimum useful width, off at these voltages; balances part of the NMOS gate feedthrough,
+* with its well on vdd
 XMP a gb b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends bierot_tg

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Yosys JSON netlist -> SPICE subcircuit on the IHP SG13G2 standard cells.
-
-Reads the JSON that Yosys writes after mapping onto the kit's Liberty cells
-and writes one .subckt whose instances call the kit's SPICE subcircuits
-(sg13g2_stdcell.spice). Each instance lists its nets in the order of that
-cell's own .subckt line in the kit file, which is read, never assumed: the
-Liberty (and Yosys) name the pins, the SPICE line fixes their order.
-
-Ports: vdd vss first, then the module's ports in declaration order, a bus
-split into one port per bit, lowest index first (s[5:0] -> s0 .. s5).
-The kit cells' VDD/VSS pins go to vdd/vss; a constant 0/1 goes to vss/vdd
-(synthesis ties constants with the kit's tie cells, so normally none is left).
-Every net but the rails gets an estimated wire load
-    XCW_<net> <net> vss cparasitic c=<wire_cap>
-
-It fails (exit status 1 and a message) on a cell type missing from the kit
-file, a kit pin left unconnected, a pin the kit cell does not have, an
-undefined (x/z) bit, or a port it cannot split into distinct nets.
-
-    python3 rtl/netlist_spice.py --json build/seq/seq.json --top seq \
-        --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-        --ports "vdd vss clk rst_n pd s0 s1 s2 s3 s4 s5 en" --out build/seq.spice
-"""
+"""Yosys netlist to SPICE on the SG13G2 standard cells."""
 
 import argparse
 import json
@@ -269,14 +247,44 @@ def check_spice(spice_text, json_path, kit_path, top):
     return len(want)
 
 
+USAGE = """\
+Each instance lists its nets in the order of that cell's own .subckt line in
+the kit file, which is read, never assumed: the Liberty (and Yosys) name the
+pins, the SPICE line fixes their order. The subcircuit's ports are vdd vss,
+then the module's ports in declaration order, a bus split into one port per
+bit, lowest index first (s[5:0] gives s0 .. s5). The kit cells' VDD and VSS
+pins go to vdd and vss, and a constant 0 or 1 goes to vss or vdd (synthesis
+ties constants with the kit's tie cells, so normally none is left). Every net
+but the rails gets an estimated wire load, XCW_<net> <net> vss cparasitic
+c=<wire-cap>.
+
+It fails (exit status 1 and a message) on a cell type missing from the kit
+file, a kit pin left unconnected, a pin the kit cell does not have, an
+undefined (x or z) bit, or a port it cannot split into distinct nets.
+
+example:
+  python3 rtl/netlist_spice.py --json build/seq/seq.json --top seq \\
+      --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \\
+      --ports "vdd vss clk rst_n pd s0 s1 s2 s3 s4 s5 en" --out build/seq.spice
+"""
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--json", required=True, help="Yosys JSON netlist")
-    ap.add_argument("--kit", required=True, help="kit standard-cell SPICE")
+    ap = argparse.ArgumentParser(
+        prog="netlist_spice.py",
+        description="Write the JSON netlist that Yosys gives after mapping onto\n"
+                    "the kit's Liberty cells as one SPICE subcircuit whose instances\n"
+                    "call the kit's SPICE subcircuits (sg13g2_stdcell.spice).",
+        epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--json", required=True, help="Yosys JSON netlist, after mapping")
+    ap.add_argument("--kit", required=True,
+                    help="the kit's standard-cell SPICE, whose .subckt lines fix pin order")
     ap.add_argument("--top", required=True, help="module to write")
     ap.add_argument("--out", required=True, help="SPICE file to write")
-    ap.add_argument("--ports", help="expected port list, space separated")
-    ap.add_argument("--wire-cap", default="2f", help="wire load per net")
+    ap.add_argument("--ports",
+                    help="expected port list, space separated; a mismatch is an error")
+    ap.add_argument("--wire-cap", default="2f",
+                    help="estimated wire load on every net but the rails (default 2f)")
     a = ap.parse_args(argv)
     try:
         text = write_spice(a.json, a.kit, a.top, a.wire_cap,
