@@ -8,28 +8,32 @@
 * edge of trk.
 .subckt adc_sampler in held trk trkb vdd vss
 
-* switch: 5 um for about 0.2 kOhm with vdd across its gate, so that the
-* follower's own output resistance sets the settling
-XMS in gate held vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* switch: 3 um, 0.30 to 0.77 kOhm over the range at every corner, below the
+* follower's own output resistance. A wider switch and bootstrap capacitor
+* lower Ron further but draw more charge from the follower at each track
+* start (blocks/sampler.sp, out_kick_mv).
+XMS in gate held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* bootstrap capacitor: 0.4 pF, about eight times the gate's load, so the gate
-* rises to in + 0.9 vdd
-XCB top bot cap_cmim w=16.3u l=16.3u
+* bootstrap capacitor: 0.12 pF, about five times the gate node's load, so the
+* gate rises to about in + 0.8 vdd
+XCB top bot cap_cmim w=9u l=9u
 
 * hold: the capacitor charges to vdd and the gate is pulled to vss. The
-* cascode keeps the pull-down's drain below vdd while the gate is lifted.
-XMCHG vdd gate top top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBOT bot trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode keeps the pull-down's drain below vdd while the gate is lifted. The
+* bottom plate's pull-down is weak, so the gate falls before the bottom plate
+* leaves in.
+XMCHG vdd gate top top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBOT bot trkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCAS gate vdd mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMOFF mid trkb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * track: the capacitor is placed between in and the gate. The top switch's
 * gate follows the bottom plate, which keeps its own gate-source voltage at vdd.
-XMTOP gate pg top top sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMIN in gate bot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPGH pg trk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPGK pg trk bot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPGB pg gate bot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTOP gate pg top top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN in gate bot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPGH pg trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPGK pg trk bot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPGB pg gate bot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold capacitor, 1 pF
 XCH held vss cap_cmim w=25.8u l=25.8u

@@ -26,6 +26,12 @@ IB ib 0 10u
 XF vdd 0 s3p s3n ib outp outn bierot_follower
 XSP outp sp trk trkb vdd 0 adc_sampler
 XSN outn sn trk trkb vdd 0 adc_sampler
+* the same follower into a fixed 1 pF a side, against which the sampler's kick
+* on the output is read
+IBF ibf 0 10u
+XFR vdd 0 s3p s3n ibf refp refn bierot_follower
+CFP refp 0 1p
+CFN refn 0 1p
 VTRK trk 0 PULSE(0 {vdd} 0.45n 100p 100p 12.4n 25n)
 VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
 
@@ -102,6 +108,12 @@ while frame < 40
   let out_s3 = out_s3 + out*sin(3*omega*edge)
   let frame = frame + 1
 end
+
+* the sampler's kick on the follower's output, a side
+let kick = abs(v(outp) - v(refp))
+meas tran kick_max max kick from=200n to=1.2u
+let kick_mv = kick_max*1e3
+echo "out_kick_mv = $&kick_mv"
 
 * error of the held differential sample against the output at its hold edge
 let error_max_mv = error_max*1e3
