@@ -8,7 +8,7 @@
 * edge of trk.
 .subckt adc_sampler in held trk trkb vdd vss
 
-* switch: 3 um, 0.30 to 0.77 kOhm over the range at every corner, below the
+* switch: 3 um, 0.30 to 0.80 kOhm from 0.45 V to 0.9 V at every corner, below the
 * follower's own output resistance. A wider switch and bootstrap capacitor
 * lower Ron further but draw more charge from the follower at each track
 * start (blocks/sampler.sp, out_kick_mv).

@@ -38,30 +38,30 @@ VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
 .control
 set num_threads=1
 
-* find the outputs' range at this corner
+* find the outputs' range with n3 at the node range's ends
 op
 let low = v(rbottom)
 let high = v(rtop)
 echo "out_low_v = $&low"
 echo "out_high_v = $&high"
 
-* sweep Ron over the range in eight steps, read 0.2 ns before the hold edge.
-* Each tran opens a new plot, so the loop's state is kept in variables.
-set range_low = "$&low"
-set range_high = "$&high"
+* sweep Ron over 0.45 to 0.9 V, past the outputs' range at every corner of
+* the function bench, read 0.2 ns before the hold edge. Each tran opens a new
+* plot, so the loop's state is kept in variables.
 set ron_max = 0
-foreach step 0 1 2 3 4 5 6 7 8
-  let level = $range_low + ($range_high - $range_low)*$step/8
+foreach mv 450 500 550 600 650 700 750 800 850 900
+  let level = $mv/1000
   alter va dc=$&level
   let level_b = level - 0.001
   alter vb dc=$&level_b
   tran 0.05n 40n
   meas tran current find i(vm) at=37.8n
   let ron = 0.001/current
-  if $step = 0
+  echo "ron_ohm_$mv = $&ron"
+  if $mv = 450
     echo "ron_low_ohm = $&ron"
   end
-  if $step = 8
+  if $mv = 900
     echo "ron_high_ohm = $&ron"
   end
   if ron > $ron_max

@@ -17,10 +17,12 @@ old gate, schematic follower).
 
 Fix: benches/sampler.spice, a bootstrapped NMOS switch (3 um / 0.13 um) whose
 gate is lifted to about in + 0.8 vdd by a 0.12 pF capacitor while it tracks.
-Its Ron is 0.30 to 0.77 kOhm over the range at every corner and varies by at
-most 23 % across it (`signoff sim signoff/bierot.toml sampler --corner
-tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0 -j 2
---out build/sampler/blk_final`, schematic). A first sizing with a 5 um switch
+Its Ron is 0.30 to 0.80 kOhm from 0.45 V to 0.9 V at every corner, and
+rises by at most 46 % across that span (`signoff sim signoff/bierot.toml
+sampler --corner tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply
+--samples 0 -j 1 --out build/sampler/blk_final3`, schematic). A first sizing with a 5 um switch
 and 0.4 pF gave 0.16 to 0.26 kOhm but pulled the follower's output down by
 60 to 72 mV at each track start, and the whole filter's continuous HD3 at tt
-fell from -65.7 to -63.5 dBc; the smaller switch halves that kick.
+fell from -65.7 to -63.5 dBc (`signoff sim signoff/bierot.toml function
+--corner tt,slow_cold --samples 0 -j 2 --out build/sampler/fn1`, core
+extracted); the smaller switch halves that kick.
