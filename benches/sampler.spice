@@ -1,21 +1,18 @@
 * adc_sampler: the ADC's bootstrapped input switch and hold capacitor
 
-* A bench element, not part of the IP: the load that the outputs drive. A
-* transmission gate cannot cover the outputs' 0.6 to 0.85 V at ss, -40 C and
-* 1.08 V, where the NMOS and PMOS thresholds add up to more than the supply,
-* so the switch is one NMOS whose gate is lifted to in + vdd while it tracks.
-* trk high tracks, trkb is its complement; the sample is held on the falling
-* edge of trk.
 .subckt adc_sampler in held trk trkb vdd vss
 
-* switch: 3 um, 0.30 to 0.80 kOhm from 0.45 V to 0.9 V at every corner, below the
-* follower's own output resistance. A wider switch and bootstrap capacitor
-* lower Ron further but draw more charge from the follower at each track
-* start (blocks/sampler.sp, out_kick_mv).
+* switch: the outputs sit at 0.6 to 0.85 V at ss, -40 C and 1.08 V, where an
+* NMOS and a PMOS threshold add up to more than the supply and a transmission
+* gate barely conducts, so one NMOS tracks with its gate lifted to in + vdd.
+* At 3 um its Ron is 0.30 to 0.80 kOhm from 0.45 V to 0.9 V at every corner
+* (`signoff sim signoff/bierot.toml sampler --samples 0`, schematic). A wider
+* switch and bootstrap capacitor lower Ron further but draw more charge from
+* the follower at each track start (out_kick_mv on the same bench).
 XMS in gate held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* bootstrap capacitor: 0.12 pF, about five times the gate node's load, so the
-* gate rises to about in + 0.8 vdd
+* bootstrap capacitor: 0.12 pF, several times the gate node's load, which
+* shares its charge
 XCB top bot cap_cmim w=9u l=9u
 
 * hold: the capacitor charges to vdd and the gate is pulled to vss. The

@@ -207,28 +207,105 @@ linearity.
 
 ## Sampling the output
 
-Each rotation step moves the outputs about 0.9 to 2 ns after clk's rising
+Each rotation step moves the outputs within about 1 ns after clk's rising
 edge, when the phases change, and the follower then settles for the rest of
 the 6.25 ns period. The ADC's sampler should hold about 0.5 ns after a rising
-edge of clk: the output has then settled on the last step and the phases
-have not yet moved. The function bench holds there, and in the CI run it
-read the held sample's error against the step's settled value for every
-place of the hold edge (rms over 1 us of a 1 MHz 200 mVppd tone, the bench
-sampler's own tracking lag included):
+edge of clk: the output has then settled on the last step and the phases have
+not yet moved.
 
-| corner | step after clk's rising edge (ns) | error, hold at 0 ns (mV) | at 0.5 ns (mV) | at 1 ns (mV) | at 2 ns (mV) | at 6 ns (mV) |
-|---|---|---|---|---|---|---|
-| tt | 1.24 | 1.10 | 0.90 | 1.22 | 5.69 | 1.23 |
-| slow_cold | 1.99 | 1.92 | 1.66 | 2.23 | 6.87 | 2.09 |
-| fast_hot | 0.89 | 0.32 | 0.40 | 6.68 | 4.18 | 0.41 |
-| cold_fast_passives | 1.91 | 3.74 | 3.38 | 4.39 | 10.4 | 3.95 |
-| fast_hot_low_supply | 1.24 | 0.76 | 0.63 | 0.68 | 5.61 | 0.90 |
+The figures in this section come from two runs at the five corners. The
+function bench ran the whole filter with the drawn core extracted and the
+other blocks as schematics (`signoff sim signoff/bierot.toml function
+--corner cold_fast_passives,slow_cold,tt,fast_hot,fast_hot_low_supply
+--samples 0 -j 2 --out build/sampler/fn2`). The sampler bench
+(benches/blocks/sampler.sp) ran the follower and the testbench's sampler as
+schematics (`signoff sim signoff/bierot.toml sampler --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0 -j 1
+--out build/sampler/blk_final3`).
 
-A hold edge later than 0.8 ns after the rising edge can fall into a step at
-fast corners (fast_hot), where the error reaches 6.7 mV. The errors at
-cold_fast_passives are mostly the bench sampler's own tracking lag, since its
-switch is slow there. For scale, the output swings about 200 mV peak,
-differential, at tt for a 200 mVppd input.
+### Output range
+
+The outputs' common mode follows the follower's shift, which is largest when
+cold. For a full-scale 1 MHz tone (200 mVppd at the input) the function bench
+read:
+
+| corner | common mode (V) | lowest output (V) | highest output (V) |
+|---|---|---|---|
+| tt | 0.709 | 0.566 | 0.811 |
+| slow_cold | 0.753 | 0.629 | 0.844 |
+| fast_hot | 0.650 | 0.492 | 0.767 |
+| cold_fast_passives | 0.730 | 0.575 | 0.854 |
+| fast_hot_low_supply | 0.643 | 0.494 | 0.758 |
+
+Over every corner the outputs stay between 0.49 V and 0.86 V, and their
+common mode between 0.64 V and 0.76 V. The ADC's input must accept this range
+at every supply from 1.08 V.
+
+### The ADC's input switch
+
+At 1.08 V and -40 C the thresholds of an NMOS and a PMOS add up to more than
+the supply, so a transmission gate barely conducts at the outputs' level.
+A gate of a 2 um NMOS and a 4 um PMOS has a Ron of 1.25 kOhm at the top of the
+range and 14.2 kOhm at the bottom at slow_cold, and its held samples then
+carry an HD3 of -38.3 dBc (the sampler bench with that gate in place of the
+switch, schematic). You should use a bootstrapped switch, or any switch that
+meets these figures over 0.45 to 0.9 V at every corner:
+
+| quantity | requirement |
+|---|---|
+| Ron | at most 0.8 kOhm |
+| change of Ron over the range | at most 50 % |
+| hold capacitor | 1 pF a side |
+| track time | 12.5 ns of each 25 ns |
+| hold edge | 0.5 ns after a rising edge of clk |
+
+The requirement is what the testbench's sampler (benches/sampler.spice) gives,
+and no weaker switch was run through the whole filter. It is a 3 um NMOS whose
+gate is lifted by a 0.12 pF bootstrap capacitor while it tracks. The sampler
+bench drives it from a follower swept over the node range by a 1 MHz tone:
+
+| corner | Ron at 0.45 V (kOhm) | Ron at 0.9 V (kOhm) | largest held error (mV) | kick on the output (mV) |
+|---|---|---|---|---|
+| tt | 0.34 | 0.42 | 0.63 | 43 |
+| slow_cold | 0.48 | 0.67 | 0.98 | 34 |
+| fast_hot | 0.30 | 0.34 | 0.53 | 44 |
+| cold_fast_passives | 0.55 | 0.80 | 0.97 | 32 |
+| fast_hot_low_supply | 0.43 | 0.54 | 0.72 | 37 |
+
+Ron rises steadily with the level, so its largest value is at 0.9 V. The held
+error is the held differential sample less the output at its hold edge. The
+kick is the largest difference between the loaded output and that of a
+follower into a plain 1 pF. It is a spike shorter than 0.5 ns at the start of
+tracking, when the switch draws the bootstrap capacitor's charge from the
+output, and at tt it has decayed to a few millivolts within 3 ns (the same
+bench with its waveforms written), well before the hold edge. A larger switch
+kicks harder: with a 5 um switch and 0.4 pF the kick reached 72 mV, and the
+whole filter's continuous HD3 at tt fell from -64.4 to -63.5 dBc (`signoff
+sim signoff/bierot.toml function --corner tt,slow_cold --samples 0 -j 2 --out
+build/sampler/fn1`, core extracted).
+
+### Held samples
+
+The function bench reads the held differential samples once per 25 ns frame
+over 1 us of a 1 MHz 200 mVppd tone, 0.5 ns after the hold edge, and takes
+their HD3 by a DFT over the frames. The continuous HD3 is read on the outputs
+themselves. It also reads the held sample's error against the step's settled
+value for every place of the hold edge (rms, the testbench's sampler
+included):
+
+| corner | HD3, held (dBc) | HD3, continuous (dBc) | step after clk's rising edge (ns) | error, hold at 0 ns (mV) | at 0.5 ns (mV) | at 1 ns (mV) | at 2 ns (mV) | at 6 ns (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -64.1 | -64.4 | 0.71 | 0.16 | 0.06 | 5.92 | 3.77 | 0.23 |
+| slow_cold | -63.2 | -63.4 | 0.89 | 0.31 | 0.16 | 5.38 | 4.98 | 0.40 |
+| fast_hot | -62.6 | -63.0 | 0.64 | 0.13 | 0.03 | 6.14 | 3.51 | 0.19 |
+| cold_fast_passives | -56.6 | -56.6 | 0.91 | 0.32 | 0.17 | 7.19 | 6.63 | 0.43 |
+| fast_hot_low_supply | -60.2 | -60.3 | 0.71 | 0.23 | 0.09 | 6.73 | 4.40 | 0.31 |
+
+The held samples follow the continuous output within 0.4 dB at every corner.
+Both are worst at cold_fast_passives, 0.6 dB inside the -56 dBc limit. A hold
+edge 1 ns or more after the rising edge falls into a step, where the error
+reaches 5 to 7 mV. For scale, the output swings about 200 mV peak,
+differential, at tt.
 
 ## Changes from the ideal architecture
 
