@@ -39,6 +39,7 @@ With --track and the sampler's capacitors in the data as v(sp) and v(sn):
   hd3_held_dbc       HD3 of the held differential samples, one per 25 ns frame
                      read 0.5 ns after the hold edge, by a DFT over the frames
   phase_step_ns      where the output's step is steepest, after clk's rising edge
+                     (the clock period in which tracking starts left out)
   hold_edge_ns       the bench's own hold edge (T_OFF), after clk's rising edge
   held_error_mv      rms error of the held samples against the settled values
   edge_error_mv_<d>  rms error of a sample held d ns after clk's rising edge
@@ -67,13 +68,19 @@ def harmonics(t, vid, vod, window, freq):
     return x, y
 
 
-def folded_slope(t, vod, window):
+def folded_slope(t, vod, window, track_on):
     """Mean |d vod/dt| folded over the clock period: bin centres (s) from
     clk's rising edge, and the slope in each bin."""
     a, b = window
     n = round(wave.CLOCK_PERIOD / FOLD_BIN)
     tn = np.arange(a, b, FOLD_BIN / 4)
     slope = np.abs(np.gradient(np.interp(tn, t, vod), tn))
+
+    # leave out the clock period in which the sampler starts to track: its
+    # switch kicks the outputs there, more steeply than a step
+    frame = (tn - a) % wave.SAMPLER_PERIOD
+    kicked = np.floor(frame / wave.CLOCK_PERIOD) == np.floor(track_on / wave.CLOCK_PERIOD)
+    tn, slope = tn[~kicked], slope[~kicked]
     phase = np.floor(((tn - a) % wave.CLOCK_PERIOD) / FOLD_BIN).astype(int) % n
     count = np.bincount(phase, minlength=n)
     if np.any(count == 0):
@@ -96,7 +103,7 @@ def hold_errors(t, vod, held, window, track):
     frames = wave.check_whole(a, b, wave.SAMPLER_PERIOD, "--window", of="sampler frames")
     on, off = check_track(track)
     period = wave.CLOCK_PERIOD
-    centre, slope = folded_slope(t, vod, window)
+    centre, slope = folded_slope(t, vod, window, on)
     step = centre[int(np.argmax(slope))]
     quiet = centre[int(np.argmin(slope))]
     if not np.max(slope) > 4 * np.min(slope):

@@ -160,3 +160,14 @@ def test_output_range_takes_both_sides(wider):
     assert got["out_min_v"] == pytest.approx(low, abs=1e-4)
     assert got["out_max_v"] == pytest.approx(high, abs=1e-4)
     assert got["out_cm_v"] == pytest.approx(0.65, abs=1e-3)
+
+
+def test_step_is_found_past_the_sampler_kick():
+    from test_post import HOLD_STEP_AT, TRACK as SETTLE_TRACK, settling_case
+    t, vod, held, _ = settling_case()
+    # a 40 mV spike, 0.2 ns wide, at every track start: steeper than any step
+    into = (t - SETTLE_TRACK[0]) % wave.SAMPLER_PERIOD
+    kicked = vod - 0.04 * np.clip(1 - np.abs(into - 0.1e-9) / 0.1e-9, 0, None)
+    got = function_post.hold_errors(t, kicked, held, (0.5e-6, 1.0e-6), SETTLE_TRACK)
+    print(f"step found at {got['phase_step_ns']:.3f} ns with a kick at track start")
+    assert got["phase_step_ns"] == pytest.approx(HOLD_STEP_AT * 1e9, abs=0.05)

@@ -207,7 +207,7 @@ linearity.
 
 ## Sampling the output
 
-Each rotation step moves the outputs within about 1 ns after clk's rising
+Each rotation step moves the outputs about 0.9 to 2 ns after clk's rising
 edge, when the phases change, and the follower then settles for the rest of
 the 6.25 ns period. The ADC's sampler should hold about 0.5 ns after a rising
 edge of clk: the output has then settled on the last step and the phases have
@@ -291,21 +291,25 @@ over 1 us of a 1 MHz 200 mVppd tone, 0.5 ns after the hold edge, and takes
 their HD3 by a DFT over the frames. The continuous HD3 is read on the outputs
 themselves. It also reads the held sample's error against the step's settled
 value for every place of the hold edge (rms, the testbench's sampler
-included):
+included). The step's time leaves out the clock period in which the sampler
+starts to track, whose kick is steeper than the step. These columns come from
+the post script run again on the same data, after that change (`python3
+benches/function_post.py --data function.dat --window 0.8e-6 1.8e-6 --freq 1e6
+--track 0.5e-9 13.0e-9` with SIGNOFF_DIR set to each corner's run folder):
 
 | corner | HD3, held (dBc) | HD3, continuous (dBc) | step after clk's rising edge (ns) | error, hold at 0 ns (mV) | at 0.5 ns (mV) | at 1 ns (mV) | at 2 ns (mV) | at 6 ns (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -64.1 | -64.4 | 0.71 | 0.16 | 0.06 | 5.92 | 3.77 | 0.23 |
-| slow_cold | -63.2 | -63.4 | 0.89 | 0.31 | 0.16 | 5.38 | 4.98 | 0.40 |
-| fast_hot | -62.6 | -63.0 | 0.64 | 0.13 | 0.03 | 6.14 | 3.51 | 0.19 |
-| cold_fast_passives | -56.6 | -56.6 | 0.91 | 0.32 | 0.17 | 7.19 | 6.63 | 0.43 |
-| fast_hot_low_supply | -60.2 | -60.3 | 0.71 | 0.23 | 0.09 | 6.73 | 4.40 | 0.31 |
+| tt | -64.1 | -64.4 | 1.24 | 0.09 | 0.02 | 0.23 | 3.70 | 0.15 |
+| slow_cold | -63.2 | -63.4 | 1.99 | 0.22 | 0.07 | 0.09 | 4.89 | 0.31 |
+| fast_hot | -62.6 | -63.0 | 0.89 | 0.06 | 0.04 | 6.07 | 3.44 | 0.12 |
+| cold_fast_passives | -56.6 | -56.6 | 1.94 | 0.23 | 0.07 | 0.11 | 6.54 | 0.33 |
+| fast_hot_low_supply | -60.2 | -60.3 | 1.24 | 0.13 | 0.01 | 0.27 | 4.31 | 0.21 |
 
 The held samples follow the continuous output within 0.4 dB at every corner.
 Both are worst at cold_fast_passives, 0.6 dB inside the -56 dBc limit. A hold
-edge 1 ns or more after the rising edge falls into a step, where the error
-reaches 5 to 7 mV. For scale, the output swings about 200 mV peak,
-differential, at tt.
+edge later than 0.8 ns after the rising edge can fall into a step at fast_hot,
+where the error reaches 6.1 mV, and at 2 ns it is 3.4 to 6.5 mV at every
+corner. For scale, the output swings about 200 mV peak, differential, at tt.
 
 ## Changes from the ideal architecture
 
