@@ -38,11 +38,11 @@ def top_level(text, seq_path):
     return kept
 
 
-def step_deck(header, netlist):
-    """benches/step.sp on the corner's netlist: the top and the harness inlined."""
+def whole_filter_deck(deck, header, netlist):
+    """A whole-filter deck on the corner's netlist: the top and the harness inlined."""
     with open(os.path.join(ROOT, "circuits", "bierot.spice"), encoding="ascii") as f:
         top = top_level(f.read(), os.path.join(ROOT, "build", "seq.spice"))
-    with open(os.path.join(HERE, "step.sp"), encoding="ascii") as f:
+    with open(deck, encoding="ascii") as f:
         body = f.read().split("\n")
     kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                              "sg13g2_stdcell.spice")
@@ -54,6 +54,11 @@ def step_deck(header, netlist):
             line = f'.include "{os.path.join(HERE, "common.spice")}"'
         lines.append(line)
     return "\n".join(lines)
+
+
+def step_deck(header, netlist):
+    """benches/step.sp on the corner's netlist."""
+    return whole_filter_deck(os.path.join(HERE, "step.sp"), header, netlist)
 
 
 def transistor_f3db(folder, header, netlist):

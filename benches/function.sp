@@ -18,6 +18,8 @@ option reltol=1e-3 chgtol=1e-15
 
 * run from the supply ramp, clock and sequencer running
 save v(inp) v(inn) v(outp) v(outn) v(sp) v(sn) v(vdd) i(vvdd)
+* the history nodes for the model's comparison
+save v(xdut.n1p) v(xdut.n1n) v(xdut.n3p) v(xdut.n3n)
 tran 0.25n 1.8u
 
 * supply power over the coherent window, reference and clocking included
@@ -29,6 +31,6 @@ echo "power_mw = $&power_mw"
 * hand the window 0.8-1.8 us and the sampler to benches/function_post.py
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(inp) v(inn) v(outp) v(outn) v(sp) v(sn)
+wrdata function.dat v(inp) v(inn) v(outp) v(outn) v(sp) v(sn) v(xdut.n1p) v(xdut.n1n) v(xdut.n3p) v(xdut.n3n)
 .endc
 .end

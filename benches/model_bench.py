@@ -21,6 +21,18 @@ FR_HZ = 160e6
 # switches' resistance is highest
 NODE_TOP = 0.12
 
+# The switch and follower tables reach a junction drop past each rail, so that a
+# gross fault's swing reads as a figure, never as a node off its table.
+PAST_RAIL = 0.3
+SWITCH_STEP = 0.01
+FOLLOWER_STEP = 0.005
+
+# a switch that passes less than this is open for the model
+LEAST_CONDUCTANCE = 1e-9
+
+# the 1 mV that benches/model/ron.sp drops across the switch
+RON_DROP = 1e-3
+
 # Lines of an ngspice log that void its results
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"no such (command|vector)|undefined parameter|unable to open|"
@@ -160,6 +172,38 @@ def gm_grid(vid, vd, i_p, i_n):
     return vid_axis, vd_axis, table - origin
 
 
+def sweep_limits(vcm, vdd, step):
+    """Sweep ends about vcm, whole steps from 0, that reach PAST_RAIL beyond either rail."""
+    if not 0 < vcm < vdd:
+        raise BenchError(f"common mode {vcm} V is not between the rails (0, {vdd} V)")
+    below = math.ceil(round((vcm + PAST_RAIL) / step, 6))
+    above = math.ceil(round((vdd + PAST_RAIL - vcm) / step, 6))
+    return {"lowest": round(-below * step, 9), "highest": round(above * step, 9)}
+
+
+def switch_resistance(v, current, v_still, current_still):
+    """Ron from the current through the switch with RON_DROP across it less the
+    current with none; a switch that passes less than LEAST_CONDUCTANCE is taken
+    as open at 1 / LEAST_CONDUCTANCE."""
+    if len(v) != len(v_still) or np.any(np.abs(np.asarray(v) - np.asarray(v_still)) > 1e-9):
+        raise BenchError("ron: the two sweeps are not at the same node voltages")
+    conductance = (np.asarray(current) - np.asarray(current_still)) / RON_DROP
+    if np.any(conductance < -LEAST_CONDUCTANCE):
+        raise BenchError(f"ron: the switch conducts backwards ({conductance.min():.3g} S)")
+    return 1 / np.maximum(conductance, LEAST_CONDUCTANCE)
+
+
+def gm_response(freq, i_p, i_n):
+    """Gm(f): the differential half-current into the held n1 nodes per volt of vid."""
+    freq = np.real(np.asarray(freq))
+    if np.any(np.diff(freq) <= 0):
+        raise BenchError("gm against frequency: frequencies not increasing")
+    response = (np.asarray(i_p) - np.asarray(i_n)) / 2
+    if np.any(response == 0):
+        raise BenchError("gm against frequency: no current at some frequency")
+    return freq, response
+
+
 def centred(x, y):
     """y less its value at x = 0, on a sweep that passes through 0."""
     x, y = np.asarray(x), np.asarray(y)
@@ -177,7 +221,7 @@ def parameters(folder, header, netlist, corner):
     """The model's parameter set from this corner's block simulations, and the
     nodes' common mode."""
     output = simulate("op", folder, header, netlist)
-    op = echoed(output, ["vcm_v", "c1_f", "c2_f", "c3_f"] + [f"cr{c}_f" for c in range(6)])
+    op = echoed(output, ["vcm_v", "vdd_v", "c1_f", "c2_f", "c3_f"] + [f"cr{c}_f" for c in range(6)])
     vcm = op["vcm_v"]
 
     pole = read_table(os.path.join(folder, "pole.dat"), ["frequency", "v(xgm.inpf)", "v(xgm.innf)"])
@@ -185,14 +229,17 @@ def parameters(folder, header, netlist, corner):
 
     gm = read_table(os.path.join(folder, "gm.dat"), ["v(vid)", "v(vd)", "i(vap)", "i(van)"])
     vid, vd, current = gm_grid(gm["v(vid)"], gm["v(vd)"], gm["i(vap)"], gm["i(van)"])
+    ac = read_table(os.path.join(folder, "gmac.dat"), ["frequency", "i(vap)", "i(van)"])
+    ac_f, ac_gm = gm_response(ac["frequency"], ac["i(vap)"], ac["i(van)"])
 
-    output = simulate("ron", folder, header, netlist, {"vcm": vcm})
+    limits = sweep_limits(vcm, op["vdd_v"], SWITCH_STEP)
+    output = simulate("ron", folder, header, netlist, {"vcm": vcm} | limits)
     ron = read_table(os.path.join(folder, "ron.dat"), ["v(dev)", "i(vnode)"])
-    if np.any(ron["i(vnode)"] <= 0):
-        raise BenchError("ron: the switch passes no current at some node voltage")
-    resistance = 1e-3 / ron["i(vnode)"]
+    still = read_table(os.path.join(folder, "ron0.dat"), ["v(dev)", "i(vnode)"])
+    resistance = switch_resistance(ron["v(dev)"], ron["i(vnode)"], still["v(dev)"], still["i(vnode)"])
 
-    output = simulate("follower", folder, header, netlist, {"vcm": vcm})
+    limits = sweep_limits(vcm, op["vdd_v"], FOLLOWER_STEP)
+    output = simulate("follower", folder, header, netlist, {"vcm": vcm} | limits)
     follower = read_table(os.path.join(folder, "follower.dat"), ["v(dev)", "v(outp)"])
 
     output = simulate("phases", folder, header, netlist, {"vcm": vcm})
@@ -209,6 +256,8 @@ def parameters(folder, header, netlist, corner):
         "rotating_c_f": [op[f"cr{c}_f"] for c in range(6)],
         "input_pole_hz": input_pole,
         "gm": {"vid_v": vid.tolist(), "vd_v": vd.tolist(), "i_a": current.tolist()},
+        "gm_ac": {"f_hz": ac_f.tolist(), "re_a_v": np.real(ac_gm).tolist(),
+                  "im_a_v": np.imag(ac_gm).tolist()},
         "switch": {"v_v": ron["v(dev)"].tolist(), "ron_ohm": resistance.tolist()},
         "follower": {"vin_v": follower["v(dev)"].tolist(),
                      "vout_v": centred(follower["v(dev)"], follower["v(outp)"]).tolist()},
@@ -242,6 +291,10 @@ def block_figures(params):
     vin, vout = np.array(params["follower"]["vin_v"]), np.array(params["follower"]["vout_v"])
     k = int(np.argmin(np.abs(vin)))
     nodes = params["node_c_f"]
+    ac_f = np.array(params["gm_ac"]["f_hz"])
+    ac = np.array(params["gm_ac"]["re_a_v"]) + 1j * np.array(params["gm_ac"]["im_a_v"])
+    shape = 20 * np.log10(np.abs(ac / ac[0]))
+    below = ac_f <= 100e6
     return {
         "gm_us": gm * 1e6,
         "gout_us": gout * 1e6,
@@ -250,6 +303,9 @@ def block_figures(params):
         "c3_pf": nodes["n3p"] * 1e12,
         "cr_ff": 1e15 * float(np.mean(params["rotating_c_f"])),
         "input_pole_mhz": params["input_pole_hz"] / 1e6,
+        "gm_30mhz_db": float(np.interp(np.log(30e6), np.log(ac_f), shape)),
+        "gm_peak_db": float(shape[below].max()),
+        "gm_peak_mhz": float(ac_f[below][np.argmax(shape[below])] / 1e6),
         "ron_top_ohm": float(np.interp(NODE_TOP, params["switch"]["v_v"], params["switch"]["ron_ohm"])),
         "follower_gain": (vout[k + 1] - vout[k - 1]) / (vin[k + 1] - vin[k - 1]),
         "gap_ns": params["t_off_s"] * 1e9,

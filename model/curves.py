@@ -77,6 +77,59 @@ class Curve:
         return self.weights.slope(q) @ self.y
 
 
+class PositiveCurve:
+    """y(x) > 0 through a table by a natural cubic spline of ln y.
+
+    A switch's resistance climbs by decades near the rails, where a spline of y
+    itself would swing negative between knots."""
+
+    def __init__(self, x, y, name):
+        y = np.asarray(y, dtype=float)
+        if np.any(y <= 0):
+            raise ValueError(f"{name}: a positive curve needs positive values")
+        self.log = Curve(x, np.log(y), name)
+
+    def __call__(self, q):
+        return np.exp(self.log(q))
+
+    def slope(self, q):
+        return self(q) * self.log.slope(q)
+
+
+class Transfer:
+    """H(f) = G(f) / G(f0) from a response sampled at ascending f > 0.
+
+    Between samples ln|H| and the unwrapped phase run straight in ln f; under f0 it is
+    1; H(-f) is the conjugate of H(f). Past the
+    last sample there is no value."""
+
+    def __init__(self, freqs, values, name):
+        self.f = np.asarray(freqs, dtype=float)
+        values = np.asarray(values, dtype=complex)
+        if len(self.f) < 2 or np.any(self.f <= 0) or np.any(np.diff(self.f) <= 0):
+            raise ValueError(f"{name}: frequencies must be positive and ascending")
+        if np.any(values == 0):
+            raise ValueError(f"{name}: the response passes through zero")
+        ratio = values / values[0]
+        self.magnitude = np.log(np.abs(ratio))
+        self.phase = np.unwrap(np.angle(ratio))
+        self.name = name
+
+    def __call__(self, f):
+        f = float(f)
+        size = abs(f)
+        if size > self.f[-1] * (1 + 1e-9):
+            raise TableRangeError(f"{self.name}: {size:.4g} Hz is past the table's "
+                                  f"{self.f[-1]:.4g} Hz")
+        if size <= self.f[0]:
+            return 1.0 + 0j
+        x = np.log(self.f)
+        magnitude = np.interp(np.log(size), x, self.magnitude)
+        phase = np.interp(np.log(size), x, self.phase)
+        value = np.exp(magnitude + 1j * phase)
+        return np.conj(value) if f < 0 else value
+
+
 class Surface:
     """z(x, y) through a table z[i][j] = z(x[i], y[j]) by a tensor-product cubic spline."""
 

@@ -27,6 +27,14 @@ def input_phasor(ring, w):
     return 1.0 / (1.0 + 1j * w / (2 * np.pi * ring.pole))
 
 
+def drive(ring, small, w):
+    """Current into n1p per volt of vid: the measured Gm(f) where there is one,
+    else the input pole in front of a flat Gm."""
+    if small.transfer is not None:
+        return small.gm * small.transfer(w / (2 * np.pi))
+    return small.gm * input_phasor(ring, w)
+
+
 def hold(ring, w):
     """Spectrum of one held phase, [t_off, T + t_off], against its value."""
     if w == 0:
@@ -38,15 +46,15 @@ def hold(ring, w):
 def n1_segment(c_p, c_n, small, w, duration):
     """v(end) = phi v(0) + gamma over one stretch of
 
-        c_p dv1p/dt =  Gm vf - gout/2 (v1p - v1n)
-        c_n dv1n/dt = -Gm vf + gout/2 (v1p - v1n),   vf = exp(j w t),
+        c_p dv1p/dt =  i - gout/2 (v1p - v1n)
+        c_n dv1n/dt = -i + gout/2 (v1p - v1n),   i = exp(j w t),
 
     from the exponential of the system with its input appended as a state."""
     g = small.gout / 2
     system = np.zeros((3, 3), dtype=complex)
     system[0, :2] = [-g / c_p, g / c_p]
     system[1, :2] = [g / c_n, -g / c_n]
-    system[:2, 2] = [small.gm / c_p, -small.gm / c_n]
+    system[:2, 2] = [1 / c_p, -1 / c_n]
     system[2, 2] = 1j * w
     e = expm(system * duration)
     return e[:2, :2], e[:2, 2]
@@ -65,7 +73,7 @@ def phase_map(ring, small, k, w):
     size, side = ring.positions, ring.sides
     n1 = [0, side]
     arriving = [(j - k) % size for j in range(size)]
-    vf = input_phasor(ring, w)
+    current = drive(ring, small, w)
     t_on = ring.period - ring.t_off
 
     # integrate n1 alone through the gap
@@ -73,7 +81,7 @@ def phase_map(ring, small, k, w):
     gap_in = np.zeros(2 * size, dtype=complex)
     phi, gamma = n1_segment(ring.node_c[0], ring.node_c[side], small, w, ring.t_off)
     gap[np.ix_(n1, n1)] = phi
-    gap_in[n1] = gamma * vf
+    gap_in[n1] = gamma * current
 
     # share each node with its arriving capacitor
     share = np.eye(2 * size)
@@ -89,7 +97,7 @@ def phase_map(ring, small, k, w):
     c_p = ring.node_c[0] + ring.rotating_c[arriving[0]]
     c_n = ring.node_c[side] + ring.rotating_c[arriving[side]]
     phi, gamma = n1_segment(c_p, c_n, small, w, t_on)
-    gamma = gamma * vf * np.exp(1j * w * ring.t_off)
+    gamma = gamma * current * np.exp(1j * w * ring.t_off)
     on = np.eye(2 * size, dtype=complex)
     on_in = np.zeros(2 * size, dtype=complex)
     for i, j in enumerate(n1):

@@ -6,11 +6,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .curves import Curve, Surface
+from .curves import Curve, PositiveCurve, Surface, Transfer
 
 NODES = ("n1p", "n2p", "n3p", "n1n", "n2n", "n3n")
 KEYS = {"corner", "fr_hz", "t_off_s", "node_c_f", "rotating_c_f", "input_pole_hz",
-        "gm", "switch", "follower"}
+        "gm", "gm_ac", "switch", "follower"}
+
+# Gm(f) is normalised to its first point, which must lie well inside the passband
+GM_AC_FIRST_MOST = 1e6
 
 
 class ParamsError(ValueError):
@@ -45,11 +48,15 @@ class Ring:
 
 @dataclass(frozen=True)
 class SmallSignal:
-    """The tables linearised at the operating point (per side; ron 0 is an ideal switch)."""
+    """The tables linearised at the operating point (per side; ron 0 is an ideal switch).
+
+    transfer is Gm(f) / Gm(0) as a function of f in Hz, or None for the ring's input
+    pole in front of a flat Gm."""
     gm: float
     gout: float
     follower_gain: float = 1.0
     ron: float = 0.0
+    transfer: object = None
 
 
 @dataclass(frozen=True)
@@ -69,6 +76,8 @@ class Params:
     gm_vid: np.ndarray
     gm_vd: np.ndarray
     gm_i: np.ndarray
+    gm_ac_f: np.ndarray
+    gm_ac: np.ndarray
     switch_v: np.ndarray
     switch_ron: np.ndarray
     follower_vin: np.ndarray
@@ -78,16 +87,18 @@ class Params:
         """Spline curves through the tables."""
         current = Surface(self.gm_vid, self.gm_vd, self.gm_i, ("gm input vid", "gm node vd"))
         follower = Curve(self.follower_vin, self.follower_vout, "follower input")
-        ron = Curve(self.switch_v, self.switch_ron, "switch node voltage")
+        ron = PositiveCurve(self.switch_v, self.switch_ron, "switch node voltage")
         return Curves(current, follower, ron)
 
     def small_signal(self):
-        """Gm = dI/dvid, gout = -2 dI/dvd, F'(0) and Ron(0), all at the origin."""
+        """Gm = dI/dvid, gout = -2 dI/dvd, F'(0) and Ron(0), all at the origin, and
+        Gm's measured shape against frequency."""
         curves = self.curves()
         return SmallSignal(gm=curves.current.slope_x(0.0, 0.0),
                            gout=-2.0 * curves.current.slope_y(0.0, 0.0),
                            follower_gain=float(curves.follower.slope(0.0)),
-                           ron=float(curves.ron(0.0)))
+                           ron=float(curves.ron(0.0)),
+                           transfer=Transfer(self.gm_ac_f, self.gm_ac, "gm against frequency"))
 
 
 # ---- checks ---------------------------------------------------------------------
@@ -167,6 +178,23 @@ def check(data):
         raise ParamsError(f"gm.i_a: expected {len(vid)} rows (one per vid_v), got {len(gm['i_a'])}")
     current = np.array([_vector(row, f"gm.i_a[{i}]", len(vd)) for i, row in enumerate(gm["i_a"])])
 
+    # check Gm against frequency
+    gm_ac = _section(data, "gm_ac", ("f_hz", "re_a_v", "im_a_v"))
+    ac_f = _vector(gm_ac["f_hz"], "gm_ac.f_hz", positive=True)
+    if len(ac_f) < 4 or np.any(np.diff(ac_f) <= 0):
+        raise ParamsError("gm_ac.f_hz: needs at least 4 strictly ascending frequencies")
+    if ac_f[0] > GM_AC_FIRST_MOST:
+        raise ParamsError(f"gm_ac.f_hz: starts at {ac_f[0]:g} Hz, above {GM_AC_FIRST_MOST:g} Hz")
+    if ac_f[-1] < fr:
+        raise ParamsError(f"gm_ac.f_hz: ends at {ac_f[-1]:g} Hz, under the rotation rate")
+    ac = (_vector(gm_ac["re_a_v"], "gm_ac.re_a_v", len(ac_f))
+          + 1j * _vector(gm_ac["im_a_v"], "gm_ac.im_a_v", len(ac_f)))
+    if np.any(ac == 0):
+        raise ParamsError("gm_ac: the response passes through zero")
+    if ac[0].real <= 0 or abs(ac[0].imag) > 0.1 * ac[0].real:
+        raise ParamsError(f"gm_ac: the first point {ac[0]:.4g} A/V is not a positive, "
+                          "nearly real Gm")
+
     # check switch and follower tables
     switch = _section(data, "switch", ("v_v", "ron_ohm"))
     switch_v = _vector(switch["v_v"], "switch.v_v", grid=True)
@@ -177,7 +205,7 @@ def check(data):
 
     ring = Ring(fr=fr, t_off=t_off, node_c=node_c, rotating_c=rotating_c, pole=pole)
     return Params(corner=data["corner"], ring=ring, gm_vid=vid, gm_vd=vd, gm_i=current,
-                  switch_v=switch_v, switch_ron=ron, follower_vin=vin, follower_vout=vout)
+                  gm_ac_f=ac_f, gm_ac=ac, switch_v=switch_v, switch_ron=ron, follower_vin=vin, follower_vout=vout)
 
 
 def load(path):

@@ -49,11 +49,12 @@ def _integrate(ring, curves, c_p, c_n, omega, amplitude, t0, duration, steps, st
     return state
 
 
-def run(ring, curves, amplitudes, freq, phases, substeps=SUBSTEPS):
+def run(ring, curves, amplitudes, freq, phases, substeps=SUBSTEPS, nodes=False):
     """Held differential output of every phase for vid = A sin(2 pi f t).
 
     Returns the hold start times t[k] = k T + t_off and y[k, a] for each
-    amplitude A, starting from the operating point."""
+    amplitude A, starting from the operating point. With nodes, also the node
+    voltages by position at the end of every phase, v[k, position, a]."""
     amplitude = np.atleast_1d(np.asarray(amplitudes, dtype=float))
     size, side = ring.positions, ring.sides
     n1 = [0, side]
@@ -66,6 +67,7 @@ def run(ring, curves, amplitudes, freq, phases, substeps=SUBSTEPS):
     u = np.zeros((size, len(amplitude)))
     vf = np.zeros(len(amplitude))
     held = np.zeros((phases, len(amplitude)))
+    ends = np.zeros((phases, size, len(amplitude)))
 
     for k in range(phases):
         t0 = k * period
@@ -98,8 +100,10 @@ def run(ring, curves, amplitudes, freq, phases, substeps=SUBSTEPS):
             u[arriving[j]] += new - v[j]
             v[j] = new
         vf = state[0]
+        ends[k] = v
 
-    return np.arange(phases) * period + ring.t_off, held
+    times = np.arange(phases) * period + ring.t_off
+    return (times, held, ends) if nodes else (times, held)
 
 
 def harmonic(ring, times, held, freq):

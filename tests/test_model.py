@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import linear, transient  # noqa: E402
+from model.curves import PositiveCurve, Transfer  # noqa: E402
 from model.params import Curves, ParamsError, Ring, SmallSignal  # noqa: E402
 
 FR = 160e6
@@ -249,8 +250,21 @@ def test_sink_tail_against_quasi_static():
     assert results["both"] > max(results["pair"], results["tail"]) + 1
 
 
+def pole_response(gm, pole, freqs):
+    """Gm behind one pole at pole Hz, sampled at freqs."""
+    return gm / (1 + 1j * np.asarray(freqs) / pole)
+
+
+def gm_ac_section(response, freqs):
+    return {"f_hz": list(map(float, freqs)), "re_a_v": np.real(response).tolist(),
+            "im_a_v": np.imag(response).tolist()}
+
+
+AC_FREQS = np.geomspace(1e4, 2e9, 267)
+
+
 def linear_case():
-    """A parameter file with linear tables."""
+    """A parameter file with linear tables; Gm(f) has the input pole of 25 MHz."""
     vid = np.linspace(-0.3, 0.3, 13)
     vd = np.linspace(-0.4, 0.4, 17)
     node = np.linspace(-0.3, 0.3, 7)
@@ -260,6 +274,7 @@ def linear_case():
         "rotating_c_f": list(ROTATING_C), "input_pole_hz": 25e6,
         "gm": {"vid_v": vid.tolist(), "vd_v": vd.tolist(),
                "i_a": (GM * vid[:, None] - GOUT / 2 * vd[None, :]).tolist()},
+        "gm_ac": gm_ac_section(pole_response(GM, 25e6, AC_FREQS), AC_FREQS),
         "switch": {"v_v": node.tolist(), "ron_ohm": [RON] * len(node)},
         "follower": {"vin_v": node.tolist(), "vout_v": (GAIN * node).tolist()},
     }
@@ -332,6 +347,17 @@ GARBLED = {
     "negative capacitance": _set(["node_c_f", "n3p"], -0.6e-12),
     "zero rotating capacitance": lambda d: d["rotating_c_f"].__setitem__(2, 0.0),
     "negative resistance": lambda d: d["switch"]["ron_ohm"].__setitem__(0, -1.0),
+    "missing Gm(f)": _drop(["gm_ac"]),
+    "Gm(f) short of a column": lambda d: d["gm_ac"]["im_a_v"].pop(),
+    "Gm(f) descending": _reverse(["gm_ac", "f_hz"]),
+    "Gm(f) starting above the passband": lambda d: d["gm_ac"].update(
+        gm_ac_section(pole_response(GM, 25e6, AC_FREQS[130:]), AC_FREQS[130:])),
+    "Gm(f) ending under the rate": lambda d: d["gm_ac"].update(
+        gm_ac_section(pole_response(GM, 25e6, AC_FREQS[:150]), AC_FREQS[:150])),
+    "Gm(f) with a swapped sign": lambda d: d["gm_ac"].update(
+        gm_ac_section(-pole_response(GM, 25e6, AC_FREQS), AC_FREQS)),
+    "Gm(f) through zero": lambda d: d["gm_ac"].update(
+        {"re_a_v": [0.0] * len(AC_FREQS), "im_a_v": [0.0] * len(AC_FREQS)}),
     "switch gap longer than a phase": _set(["t_off_s"], 4e-9),
     "unknown key": _set(["gm_us"], 69.0),
 }
@@ -443,3 +469,67 @@ def test_package_import_holds_blas_to_one_thread():
     counts = eval(done.stdout.strip())
     assert counts, "no OpenBLAS library found in the process"
     assert set(counts) == {1}, f"OpenBLAS runs {counts} threads after `import model`"
+
+
+# ---- Gm against frequency ---------------------------------------------------------
+
+def test_transfer_known_points():
+    freqs = np.geomspace(1e4, 1e9, 101)
+    transfer = Transfer(freqs, pole_response(GM, 25e6, freqs), "gm")
+    exact = 1 / (1 + 1j * 30e6 / 25e6)
+    assert transfer(30e6) == pytest.approx(exact, rel=2e-3)
+    assert transfer(-30e6) == pytest.approx(np.conj(exact), rel=2e-3)
+    assert transfer(0.0) == 1
+    assert transfer(5e3) == 1
+    with pytest.raises(ValueError, match="past the table"):
+        transfer(2e9)
+
+
+@pytest.mark.parametrize("freqs, values", [([1e4, 1e5], [0.0, 1.0]), ([1e5, 1e4], [1.0, 1.0]),
+                                           ([0.0, 1e4], [1.0, 1.0])])
+def test_transfer_faults(freqs, values):
+    with pytest.raises(ValueError):
+        Transfer(freqs, values, "gm")
+
+
+def small_with(transfer):
+    return SmallSignal(gm=GM, gout=GOUT, follower_gain=GAIN, ron=RON, transfer=transfer)
+
+
+def test_measured_pole_matches_the_ring_pole():
+    freqs = np.geomspace(1e4, 2e9, 267)
+    measured = Transfer(freqs, pole_response(GM, 25e6, freqs), "gm")
+    probe = [0.0, 1e6, 5e6, 30e6]
+    flat = Ring(FR, 0.3e-9, NODE_C, ROTATING_C, None)
+    with_pole = linear.response(TYPICAL, small_with(None), probe)
+    with_table = linear.response(flat, small_with(measured), probe)
+    assert np.allclose(with_table, with_pole, rtol=2e-3)
+
+
+@pytest.mark.parametrize("peak_db", [3.0, -3.0])
+def test_gm_shape_moves_rejection_by_its_own_gain(peak_db):
+    """The input enters only through the current into n1, so the response at f
+    scales with Gm(f) exactly: a Gm 3 dB up at 30 MHz costs 3 dB of rejection,
+    and 3 dB down buys 3 dB."""
+    freqs = np.geomspace(1e4, 2e9, 401)
+    bump = 10 ** (peak_db / 20 * np.exp(-np.log(freqs / 30e6) ** 2 / 0.5))
+    flat = Ring(FR, 0.3e-9, NODE_C, ROTATING_C, None)
+    plain = linear.linear_figures(flat, small_with(Transfer(freqs, np.ones(len(freqs)), "gm")))
+    bumped = linear.linear_figures(flat, small_with(Transfer(freqs, bump, "gm")))
+    assert plain["rejection_db"] - bumped["rejection_db"] == pytest.approx(peak_db, abs=0.01)
+    assert bumped["gain_db"] == pytest.approx(plain["gain_db"], abs=1e-6)
+
+
+# ---- positive curves ----------------------------------------------------------------
+
+def test_positive_curve_follows_an_exponential():
+    v = np.linspace(-0.3, 1.5, 19)
+    ron = 1e3 * np.exp(12 * v)
+    curve = PositiveCurve(v, ron, "ron")
+    probe = np.array([-0.25, 0.42, 1.33])
+    assert curve(probe) == pytest.approx(1e3 * np.exp(12 * probe), rel=1e-6)
+    assert curve.slope(0.42) == pytest.approx(12e3 * np.exp(12 * 0.42), rel=1e-4)
+    with pytest.raises(ValueError, match="outside the table"):
+        curve(1.6)
+    with pytest.raises(ValueError):
+        PositiveCurve(v, -ron, "ron")

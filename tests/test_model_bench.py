@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import agree_bench  # noqa: E402
 import model_bench  # noqa: E402
+import paired_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 
@@ -142,11 +143,15 @@ def test_block_figures():
     vid_axis, vd_axis = np.linspace(-0.1, 0.1, 21), np.linspace(-0.3, 0.3, 25)
     table = 70e-6 * vid_axis[:, None] - 7e-6 * vd_axis[None, :] / 2
     vin = np.linspace(-0.2, 0.2, 41)
+    freqs = np.geomspace(1e4, 2e9, 1001)
+    response = 70e-6 * resonance(freqs, 35e6, 2.0)
     params = {
         "t_off_s": 3e-10, "input_pole_hz": 25e6,
         "node_c_f": {"n1p": 2.5e-12, "n2p": 0.6e-12, "n3p": 0.62e-12},
         "rotating_c_f": [210e-15, 212e-15, 214e-15, 216e-15, 218e-15, 220e-15],
         "gm": {"vid_v": vid_axis.tolist(), "vd_v": vd_axis.tolist(), "i_a": table.tolist()},
+        "gm_ac": {"f_hz": freqs.tolist(), "re_a_v": response.real.tolist(),
+                  "im_a_v": response.imag.tolist()},
         "switch": {"v_v": [-0.1, 0, 0.1, 0.2], "ron_ohm": [300, 400, 900, 1900]},
         "follower": {"vin_v": vin.tolist(), "vout_v": (0.95 * vin).tolist()},
     }
@@ -157,6 +162,96 @@ def test_block_figures():
     assert figures["cr_ff"] == pytest.approx(215)
     assert figures["ron_top_ohm"] == pytest.approx(1100)
     assert figures["follower_gain"] == pytest.approx(0.95)
+    exact = 20 * np.log10(abs(resonance(30e6, 35e6, 2.0)))
+    assert figures["gm_30mhz_db"] == pytest.approx(exact, abs=0.02)
+    assert figures["gm_peak_db"] == pytest.approx(20 * np.log10(2 / math.sqrt(1 - 1 / 16)), abs=0.02)
+    assert figures["gm_peak_mhz"] == pytest.approx(35 * math.sqrt(1 - 1 / 8), rel=0.01)
+
+
+def resonance(f, f0, q):
+    """A second-order low-pass, 1 at DC, with a peak of about q near f0."""
+    x = np.asarray(f) / f0
+    return 1 / (1 - x**2 + 1j * x / q)
+
+
+# ---- sweeps and tables over the rails ---------------------------------------------------
+
+def test_sweep_limits_reach_past_both_rails():
+    limits = model_bench.sweep_limits(0.3, 1.2, 0.01)
+    assert limits == {"lowest": -0.6, "highest": 1.2}
+    limits = model_bench.sweep_limits(0.287, 1.08, 0.005)
+    assert limits["lowest"] == pytest.approx(-0.59) and limits["highest"] == pytest.approx(1.095)
+    assert 0.287 + limits["lowest"] <= -0.3 and 0.287 + limits["highest"] >= 1.08 + 0.3
+
+
+@pytest.mark.parametrize("vcm, vdd", [(0.0, 1.2), (1.3, 1.2), (-0.1, 1.2)])
+def test_sweep_limits_need_a_common_mode_between_the_rails(vcm, vdd):
+    with pytest.raises(BenchError):
+        model_bench.sweep_limits(vcm, vdd, 0.01)
+
+
+def test_switch_resistance_from_the_difference():
+    v = np.array([-0.3, 0.0, 0.3, 0.6])
+    junction = np.array([-5e-6, 0.0, 1e-9, 4e-6])
+    conductance = np.array([1e-3, 5e-4, 1e-4, 0.0])
+    ron = model_bench.switch_resistance(v, junction + conductance * 1e-3, v, junction)
+    assert ron[:3] == pytest.approx([1e3, 2e3, 1e4])
+    assert ron[3] == pytest.approx(1 / model_bench.LEAST_CONDUCTANCE)
+
+
+def test_switch_resistance_faults():
+    v = np.array([0.0, 0.1, 0.2])
+    with pytest.raises(BenchError):
+        model_bench.switch_resistance(v, np.array([1e-6, 1e-6, -1e-6]), v, np.zeros(3))
+    with pytest.raises(BenchError):
+        model_bench.switch_resistance(v, np.ones(3) * 1e-6, v + 0.01, np.zeros(3))
+    with pytest.raises(BenchError):
+        model_bench.switch_resistance(v, np.ones(3) * 1e-6, v[:2], np.zeros(2))
+
+
+def test_gm_response_orientation():
+    freq, response = model_bench.gm_response([1e4, 1e5, 1e6], [3e-6, 3e-6, 2e-6], [-1e-6, -1e-6, 0])
+    assert response.tolist() == [2e-6, 2e-6, 1e-6]
+    with pytest.raises(BenchError):
+        model_bench.gm_response([1e5, 1e4, 1e6], [1, 1, 1], [0, 0, 0])
+    with pytest.raises(BenchError):
+        model_bench.gm_response([1e4, 1e5, 1e6], [1, 0, 1], [0, 0, 0])
+
+
+# ---- paired bench ------------------------------------------------------------------------
+
+def test_pair_names():
+    assert paired_bench.pair_names("rejection_db:rejection_db") == ("rejection_db", "rejection_db")
+    for text in ("rejection_db", "a:b:c", "a:", "a b:c"):
+        with pytest.raises(Exception):
+            paired_bench.pair_names(text)
+
+
+def test_printed_reads_figures_and_skips_the_rest():
+    text = "Circuit: x\npower_mw = 0.41\nsupply_mean = 4e-4 from= 8e-7\nnote = none\n gain_db = 5.9\n"
+    assert paired_bench.printed(text, "log") == {"power_mw": 0.41, "gain_db": 5.9}
+    with pytest.raises(BenchError):
+        paired_bench.printed("a = 1\na = 2\n", "log")
+    with pytest.raises(BenchError):
+        paired_bench.printed("a = nan\n", "log")
+
+
+def test_gaps_both_ways():
+    pairs = [("hd3_dbc", "hd3_dbc")]
+    low = paired_bench.gaps({"hd3_dbc": -63.7}, {"hd3_dbc": -69.2}, pairs)
+    assert low["model_hd3_dbc"] == pytest.approx(-69.2)
+    assert low["hd3_gap_signed_db"] == pytest.approx(-5.5)
+    assert low["hd3_gap_db"] == pytest.approx(5.5)
+    high = paired_bench.gaps({"hd3_dbc": -69.2}, {"hd3_dbc": -63.7}, pairs)
+    assert high["hd3_gap_signed_db"] == pytest.approx(5.5)
+    assert high["hd3_gap_db"] == pytest.approx(5.5)
+
+
+def test_gaps_missing_figure_fails():
+    with pytest.raises(BenchError):
+        paired_bench.gaps({"gain_db": 5.0}, {"rejection_db": 44.0}, [("rejection_db", "rejection_db")])
+    with pytest.raises(BenchError):
+        paired_bench.gaps({"rejection_db": 42.0}, {"hd3_dbc": -60.0}, [("rejection_db", "rejection_db")])
 
 
 # ---- agreement --------------------------------------------------------------------------

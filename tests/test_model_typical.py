@@ -66,6 +66,8 @@ def case():
     vid = np.round(np.linspace(-0.3, 0.3, 61), 6)
     vd = np.round(np.linspace(-0.4, 0.4, 41), 6)
     node = np.round(np.linspace(-0.3, 0.3, 31), 6)
+    freqs = np.round(np.geomspace(1e4, 2e9, 267), 3)
+    response = GM / (1 + 1j * freqs / 25e6)
     table = current(vid[:, None], vd[None, :])
     digits = np.vectorize(lambda x: float(f"{x:.7g}"))
     return {
@@ -77,6 +79,8 @@ def case():
         "rotating_c_f": [215.5e-15, 216.1e-15, 215.2e-15, 215.9e-15, 215.4e-15, 216.3e-15],
         "input_pole_hz": 25e6,
         "gm": {"vid_v": vid.tolist(), "vd_v": vd.tolist(), "i_a": digits(table).tolist()},
+        "gm_ac": {"f_hz": freqs.tolist(), "re_a_v": digits(response.real).tolist(),
+                  "im_a_v": digits(response.imag).tolist()},
         "switch": {"v_v": node.tolist(), "ron_ohm": digits(ron(node)).tolist()},
         "follower": {"vin_v": node.tolist(), "vout_v": digits(follower(node)).tolist()},
     }

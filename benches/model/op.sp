@@ -69,7 +69,9 @@ set wr_vecnames
 * find the common mode
 op
 let vcm_v = (v(n1p) + v(n1n))/2
+let vdd_v = v(vdd)
 echo "vcm_v = $&vcm_v"
+echo "vdd_v = $&vdd_v"
 set vcmx = "$&vcm_v"
 alter Vcm dc = $vcmx
 alter Vcmh dc = $vcmx
@@ -121,7 +123,13 @@ wrdata pole.dat v(xgm.inpf) v(xgm.innf)
 alter Vvid ac = 0
 alter Rhp = 1e-3
 alter Rhn = 1e-3
-dc Vvid -0.14 0.14 0.01 Vvd -0.8 0.8 0.04
+dc Vvid -0.14 0.14 0.01 Vvd -1.2 1.2 0.04
 wrdata gm.dat v(vid) v(vd) i(Vap) i(Van)
+
+* Gm against frequency with n1 held at the origin
+op
+alter Vvid ac = 1
+ac dec 50 10k 2g
+wrdata gmac.dat i(Vap) i(Van)
 .endc
 .end
