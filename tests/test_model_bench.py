@@ -275,3 +275,19 @@ def test_top_level():
     assert "XCORE vdd vss bierot_core" in top
     with pytest.raises(BenchError):
         agree_bench.top_level(".include core.spice\n", "/abs/build/seq.spice")
+
+
+def test_post_script_figures_and_failure(tmp_path):
+    good = f"{sys.executable} -c \"print('rejection_db = 42.5'); print('passband_gain_db = 5.8')\""
+    assert paired_bench.run_post(good, str(tmp_path)) == {"rejection_db": 42.5, "passband_gain_db": 5.8}
+    assert (tmp_path / "paired_post.log").read_text().startswith("rejection_db = 42.5")
+    bad = f"{sys.executable} -c \"import sys; print('rejection_db = 42.5'); sys.exit(1)\""
+    with pytest.raises(BenchError):
+        paired_bench.run_post(bad, str(tmp_path))
+
+
+def test_paired_bench_without_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code = paired_bench.main(["--deck", "benches/tone30.sp", "--post", "true", "--pair", "rejection_db:rejection_db"])
+    assert code == 1
+    assert "=" not in capsys.readouterr().out

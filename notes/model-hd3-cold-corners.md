@@ -1,0 +1,67 @@
+# Model HD3 optimistic at the cold corners
+
+Symptom: the model reads HD3 of -69.2 and -63.4 dBc at slow_cold and
+cold_fast_passives, where the transistors' continuous output reads -63.9 and
+-56.8 dBc (function.hd3_dbc). The row hd3_agreement (within 3 dB at every
+corner) misses there. Figures: `signoff sim signoff/bierot.toml function
+--corner slow_cold,cold_fast_passives,tt --samples 0 -j 2 --out
+build/model/function3` (schematic blocks, core extracted) and `signoff sim
+signoff/bierot.toml model --corner cold_fast_passives,slow_cold --samples 0
+--out build/model/m1` (model).
+
+## Where the distortion enters
+
+benches/function.sp now saves n1 and n3. Each node, read once a clock period
+1.8 ns after the clock edge (just before the phase steps), against the
+model's node values at the end of each phase (harmonics over 0.8 to 1.8 us):
+
+| node, HD3 (dBc) | slow_cold, transistors | slow_cold, model | cold_fast_passives, transistors | cold_fast_passives, model |
+|---|---|---|---|---|
+| n1 | -69.4 | -69.3 | -58.5 | -63.3 |
+| n3 | -65.2 | -70.4 | -58.0 | -64.4 |
+| output | -64.1 | -69.1 | -56.9 | -63.4 |
+
+The amplitudes agree within 1.2 % (n1 184.5 against 183.7 mV at slow_cold),
+and the n1 common mode is the model bench's vcm within 0.3 mV, so the gap is
+a distortion term and not a shift of the operating point.
+
+## Terms tried, one at a time
+
+1. Charge that the core switches move as they open (channel charge and
+   feedthrough). A deck ran phase 0 of the extracted core once with every node
+   and capacitor started at the same voltage, over -0.3 V to vdd + 0.3 V, at
+   slow_cold: the capacitor loses 4.7 mV at the common mode (2.7 fC of channel
+   charge, split about evenly), falling to 3.8 mV at +0.12 V. Its odd part put
+   into the model's sharing step moved the model's HD3 from -69.2 to
+   -69.9 dBc, away from the transistors. Not kept.
+2. The core, follower and sampler alone. The extracted core with bench phase
+   sources and the follower, n1 forced by a clean 1 MHz tone of the closed
+   loop's amplitude (92 mV a side), at slow_cold: n3 reads -80 to -82 dBc and
+   the output -74 to -79 dBc with the ADC sampler of benches/common.spice
+   (n3 -79 to -80, output -73 to -78 dBc with a plain 1 pF load), depending
+   on where in the clock period it is read; the model with n1 forced the same way
+   reads -138 dBc at n3 and -87 dBc at the output. These terms are real but
+   each is 10 to 15 dB under the model's own HD3.
+3. The transconductor along the filter's own n1 trajectory. Its held copy
+   (bias cell and transconductor, CMFB closed) was driven by the function
+   bench's input tone with n1p and n1n forced to the saved transistor
+   waveforms. Per clock period, the third harmonic of its output current is
+   2.33 nA at slow_cold and 6.82 nA at cold_fast_passives, where the model's
+   DC surface gives 2.05 and 4.71 nA at the same input-pole voltage and node
+   voltages. The difference, 0.74 and 3.98 nA (-79 and -66 dB against the
+   6.7 and 7.8 uA fundamental), is the transconductor's dynamic response to the
+   node's sharing steps: low-pass filtering the node difference before the DC
+   surface (0.2 to 4 ns) leaves the surface's figure unchanged, and the n1
+   common mode's 2 MHz ripple is 0.04 mV.
+
+Cause, as far as isolated: no single term. At cold_fast_passives the
+transconductor's dynamic response to the 160 MHz node steps dominates (its
+cascodes keep 3 kT/q at the bottom of the swing); at slow_cold three terms of
+-75 to -80 dB each (the transconductor's dynamic part, the switches' charge and
+the follower with the sampler) add nearly in phase to the model's -70 dBc.
+
+Not mended: the model takes the transconductor's DC surface and a
+linear Gm(f). A term for the first cause needs the held copy run along the
+model's own node trajectory with the residual charge per phase fed back into
+the transient, which is not built. The scratch decks of these runs were kept
+under build/ only.
