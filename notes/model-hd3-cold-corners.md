@@ -65,3 +65,20 @@ linear Gm(f). A term for the first cause needs the held copy run along the
 model's own node trajectory with the residual charge per phase fed back into
 the transient, which is not built. The scratch decks of these runs were kept
 under build/ only.
+
+## The paired function bench
+
+`signoff sim signoff/bierot.toml function --corner slow_cold,cold_fast_passives,tt
+--samples 0 -j 1` and the same at fast_hot (transistors: schematic blocks,
+core extracted; model from the same corner's block simulations):
+
+| corner | transistors, hd3_dbc | model | gap (dB) |
+|---|---|---|---|
+| tt | -65.65 | -66.88 | 1.23 |
+| slow_cold | -63.86 | -69.15 | 5.29 |
+| fast_hot | -62.94 | -64.06 | 1.12 |
+| cold_fast_passives | -56.80 | -63.37 | 6.57 |
+
+The row hd3_agreement (at most 3 dB) is met when hot and missed at the two
+cold corners. The paired bench's transistor figures equal the function deck
+bench's to the last digit at slow_cold.
