@@ -69,7 +69,7 @@ under build/ only.
 ## The paired function bench
 
 `signoff sim signoff/bierot.toml function --corner slow_cold,cold_fast_passives,tt
---samples 0 -j 1` and the same at fast_hot (transistors: schematic blocks,
+--samples 0 -j 1` and the same at fast_hot and fast_hot_low_supply (transistors: schematic blocks,
 core extracted; model from the same corner's block simulations):
 
 | corner | transistors, hd3_dbc | model | gap (dB) |
@@ -78,6 +78,7 @@ core extracted; model from the same corner's block simulations):
 | slow_cold | -63.86 | -69.15 | 5.29 |
 | fast_hot | -62.94 | -64.06 | 1.12 |
 | cold_fast_passives | -56.80 | -63.37 | 6.57 |
+| fast_hot_low_supply | -61.08 | -63.47 | 2.39 |
 
 The row hd3_agreement (at most 3 dB) is met when hot and missed at the two
 cold corners. The paired bench's transistor figures equal the function deck
