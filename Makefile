@@ -49,7 +49,7 @@ signoff: deps build/seq.spice $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 blocks: build/seq.spice $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) bias_dc gm_dr1 gm_cmfb tg_ron follower_dc phases_tran seq_tran pd_current \
+	$(SIGNOFF) sim $(CONFIG) bias_dc gm_dr1 gm_cmfb tg_ron follower_dc phases_tran seq_tran pd_current sampler \
 	  --corner tt -j 4
 
 dr1: build/seq.spice $(CORE_GDS)

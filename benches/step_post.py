@@ -186,7 +186,7 @@ def figures(argv):
     ap.add_argument("--data", default="step.dat",
                     help="wrdata file with v(inp) v(inn) v(outp) v(outn), "
                          "relative to $SIGNOFF_DIR")
-    ap.add_argument("--step-at", type=float, default=600e-9,
+    ap.add_argument("--step-at", type=float, default=450e-9,
                     help="time of the input step (s); its edge is looked for "
                          "within 5 ns of it")
     args = ap.parse_args(argv)

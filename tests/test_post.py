@@ -623,7 +623,7 @@ def rundir(tmp_path_factory):
 
 def test_step_script(rundir):
     d, _ = rundir
-    p = run_script("step_post.py", d)
+    p = run_script("step_post.py", d, "--step-at", STEP_AT)
     assert p.returncode == 0, p.stderr
     got = parse(p.stdout)
     assert set(got) == {"f3db_mhz", "peaking_db", "dc_gain_db"}
@@ -657,11 +657,11 @@ def test_function_script(rundir):
 def test_data_path_without_signoff_dir(rundir):
     d, _ = rundir
     p = run_script("step_post.py", d, "--data", d / "step.dat",
-                   env_dir=False)
+                   "--step-at", STEP_AT, env_dir=False)
     assert p.returncode == 0, p.stderr
 
 
-SCRIPTS = [("step_post.py", "step.dat", ()),
+SCRIPTS = [("step_post.py", "step.dat", ("--step-at", STEP_AT)),
            ("tone30_post.py", "tone30.dat", TONE30_ARGS),
            ("function_post.py", "function.dat", FUNCTION_ARGS)]
 
