@@ -5,10 +5,11 @@ bierot's plan was reviewed before any circuit was drawn (DR1 to DR8), again
 after a second reading of the plan (R2.1), on the first cut of the whole filter
 (R3.1 to R3.5), once more on the changes that closed the corners (R4.1 to
 R4.8: the cascoded sinks, the bias and follower resizing and the capacitor
-split of the drawn core), and on the plan beyond the specification (R5.1 and
+split of the drawn core), on the plan beyond the specification (R5.1 and
 R5.2, the folded transconductor, are built; R5.3 to R5.5 belong to the
-bandwidth modes, not built yet). Each reviewer had only the specification and
-the plan or the change in question, and reported faults with a failing case.
+bandwidth modes, not built yet), and on the folded transconductor as built
+(R6.1 to R6.7). Each reviewer had only the specification and the plan or the
+change in question, and reported faults with a failing case.
 This table keeps the result.
 
 Severity: *blocking*, a specification row fails; *major*, a row passes without
@@ -16,7 +17,7 @@ margin or on a false measurement; *minor*, a budget, record or comment is
 wrong. "Extracted" figures come from the drawn core (layout/core.py, extracted
 with C only) inside the whole filter; "schematic" figures from the blocks'
 netlists. "The sign-off run" is ``signoff run signoff/bierot.toml`` in the
-clean-clone CI run of commit af5e703, whose circuits this table describes;
+clean-clone CI run of commit da3b710, whose circuits this table describes;
 ``signoff sim ... --samples 0`` runs one bench without mismatch.
 
 .. list-table::
@@ -237,3 +238,79 @@ clean-clone CI run of commit af5e703, whose circuits this table describes;
        cold_fast_passives; -69.0 dBc at hot_slow_passives (make crossings,
        notes/crossings.md). Rows hd3_transistors (function bench, at most
        -56 dBc, extracted) and hd3_model_margin (model, at most -58 dBc).
+   * - R6.1 The trim pair sets most of the offset
+     - The trim pair (24 of each fold node's 54 uA, l = 1 um) gives 2.3 mV of
+       input offset on its own, 63 % of the variance of the measured 2.80 mV,
+       and one slice would near 4 mV.
+     - major
+     - Not mended in this state of the design: the trim pair still carries
+       24 uA. The cut to 10 to 20 % of the fold current, the CMFB's loop gain
+       taken from its amplifier, the aim row of 2.0 mV and the one-slice
+       estimate are open (signoff/pending).
+     - Row offset_sigma (at most 4 mV, 30 samples at tt): 2.78 mV in the
+       sign-off run (extracted).
+   * - R6.2 The boosters' loops are nearly unstable
+     - Measured by the review on the held copy: booster phase margin 14, 20
+       and 21 degrees at tt, fast_hot and fast_hot_low_supply, and the
+       fold-to-n1 current transfer peaking +7.4 dB at 40 MHz at tt.
+     - blocking
+     - Not mended in this state of the design. The boosters' AC bench, its
+       two rows (phase margin at least 60 degrees, peaking at most +0.3 dB up
+       to 60 MHz), the resized boosters and the booster fault are open
+       (signoff/pending). The model now carries the peaking through Gm(f)
+       (R6.3).
+     - rejection_30mhz at every corner: 41.03 to 44.34 dB in the sign-off run
+       (extracted). The model bench's held copy shows the transfer's rise:
+       Gm peaks +2.7 to +10.8 dB at 40 to 60 MHz over the corners
+       (notes/model-gm-frequency.md).
+   * - R6.3 The model cannot see R6.2
+     - With DC curves behind one input pole the model read 1.4 to 3.0 dB more
+       30 MHz rejection than tone30.
+     - major
+     - benches/model/op.sp sweeps the held transconductor from 10 kHz to
+       2 GHz, and the model's linear response takes that Gm(f) in place of
+       the pole. tone30 and function are paired benches
+       (benches/paired_bench.py) that run the whole filter and the model at
+       the same corner. tone30 reads its held reference and its tone in one
+       window (notes/deck-windows.md).
+     - Row rejection_agreement (at most 1 dB) at every corner: 0.69, 0.48, 1.05, 0.24, 1.09 at tt, slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply; missed at fast_hot and fast_hot_low_supply and listed in signoff/pending dB in
+       the sign-off run.
+   * - R6.4 A 2.5 us bw 10 deck reads during start-up
+     - sref's large gate fed by 2.5 uA settles only after about 2.4 us at
+       slow_cold.
+     - major
+     - Belongs to the bandwidth modes, not built yet.
+     - None yet: the bw 10 deck comes with the bandwidth modes.
+   * - R6.5 No circuit fault moves a figure of the model
+     - The degeneration fault stopped the model bench at slow_cold, where the
+       switch nodes left its -0.3 to +0.3 V table.
+     - major
+     - The model bench tabulates the switches and the follower from 0.3 V
+       under vss to 0.3 V over vdd, and the transconductor over +-1.2 V of
+       node difference (notes/fault-degeneration-model-row.md).
+     - The fault tests/faults/gm_degeneration_tenth.patch on row hd3 (model)
+       at every corner: -17.2, -2.6, -18.3, -14.1 and -18.1 dBc at tt,
+       slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply (the
+       model bench on a patched copy); caught in the sign-off run.
+   * - R6.6 The ADC's held samples carry -39 dBc at cold_fast_passives
+     - A minimum transmission gate cannot track a 0.6 to 0.85 V output from
+       1.08 V when cold.
+     - major
+     - The testbench's sampler is a bootstrapped 3 um NMOS switch
+       (benches/sampler.spice), with a block bench of its Ron and hold error
+       (benches/blocks/sampler.sp). The datasheet gives the output range and
+       the Ron that the ADC's switch needs.
+     - Row hd3_held (at most -56 dBc) at every corner: -64.05, -63.24, -62.61, -56.60, -60.21 at the five corners dBc in the
+       sign-off run (extracted), beside hd3_transistors, -64.44 to -56.60 dBc.
+   * - R6.7 The model's HD3 is too good at the cold corners
+     - The model reads 5 to 7 dB less HD3 than the transistors at slow_cold and
+       cold_fast_passives.
+     - major
+     - Three terms were measured (the switches' channel charge, the core,
+       follower and sampler alone, and the transconductor driven along the
+       filter's own n1 waveforms); the transconductor's dynamic response to
+       the 160 MHz node steps dominates at cold_fast_passives
+       (notes/model-hd3-cold-corners.md). The term is not in the model yet.
+     - Row hd3_agreement (at most 3 dB) at every corner: 2.44, 5.79, 1.09, 6.77, 3.16 at tt, slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply dB in the
+       sign-off run; missed by 5.79 dB at slow_cold, 6.77 dB at cold_fast_passives, 3.16 dB at fast_hot_low_supply and listed in
+       signoff/pending.

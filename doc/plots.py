@@ -92,9 +92,9 @@ def magnitude(run, out):
 def step(run, out):
     data = wave.read_wrdata(os.path.join(run_folder(run, "step", "tt"), "step.dat"))
     vod = data.diff("outp", "outn")
-    keep = (data.t > 0.5e-6)
+    keep = (data.t > 0.35e-6)
     fig, axis = figure()
-    axis.plot((data.t[keep] - 0.6e-6) * 1e9, vod[keep] * 1e3, color="black")
+    axis.plot((data.t[keep] - 0.45e-6) * 1e9, vod[keep] * 1e3, color="black")
     axis.set_xlabel("time from the input step (ns)")
     axis.set_ylabel("differential output (mV)")
     axis.set_title("40 mV input step, tt, extracted core", fontsize=9)

@@ -40,35 +40,36 @@ source follower per side buffers the last node into the ADC's sampler.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone (empty
-HOME) of commit af5e703, whose circuits, benches and configurations this page
+HOME) of commit da3b710, whose circuits, benches and configurations this page
 describes, which ran `signoff run` whole on signoff/bierot.toml and
 signoff/core.toml. The table is the former's spec/table.md. The whole-filter
 rows run with the drawn core extracted (C only) and the other blocks as
 their SPICE netlists with junction areas and estimated wire loads; signoff
 calls such a row "met on the schematic" because not every block is drawn.
-The rows on the model (HD3 "on the model") take their parameters from block
-simulations at each corner; the transconductor's rows are its block bench
-gm_dr1 (schematic); the sequencer's rows come from its Icarus benches and
-its OpenROAD flow. "Where" is the corner of the worst figure;
-cold_fast_passives and fast_hot_low_supply are the project's fourth and
-fifth corners. The drawn core's own configuration
-(signoff/core.toml) passes DRC and LVS, and its row core_f3db reads 5.09 to
-5.12 MHz on the extracted core.
+The rows on the model take their parameters from block simulations at each
+corner; tone30 and function run the model beside the transistors at the same
+corner, so their agreement rows compare figures of one bench. The
+transconductor's rows are its block bench gm_dr1 (schematic); the
+sequencer's rows come from its Icarus benches and its OpenROAD flow. "Where"
+is the corner of the worst figure; cold_fast_passives and
+fast_hot_low_supply are the project's fourth and fifth corners. The drawn
+core's own configuration (signoff/core.toml) passes DRC and LVS, and its row
+core_f3db holds on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9405 | MHz | fast_hot | 4.9405 | 5.0193 | met on the schematic |
-| rejection of a 30 MHz tone relative to the passband | at least 40 | 40.96 | dB | fast_hot_low_supply | 40.96 | 44.19 | met on the schematic |
-| passband peaking, from the step response | at most 0.5 | 0.31706 | dB | cold_fast_passives | 0.27291 | 0.31706 | met on the schematic |
-| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.27951 | dB | tt sample 2 | 0.27474 | 0.27951 | met on the schematic |
-| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 2.8007 | mV | tt, sigma of 30 samples | 2.8007 | 2.8007 | met on the schematic |
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9401 | MHz | slow_cold | 4.9401 | 5.0151 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.026 | dB | fast_hot | 41.026 | 44.343 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.31869 | dB | cold_fast_passives | 0.27443 | 0.31869 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29516 | dB | tt sample 5 | 0.27309 | 0.29516 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 2.7754 | mV | tt, sigma of 30 samples | 2.7754 | 2.7754 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.41924 | mW | tt | 0.41924 | 0.41924 | met on the schematic |
-| model's -3 dB frequency against the extracted transistors' | at most 3 | 1.1655 | % | tt | 1.1655 | 1.1655 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.90834 | % | tt | 0.90834 | 0.90834 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
 | input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9304 | dB | tt | 5.9304 | 5.9304 | met on the schematic |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7104 | dB | cold_fast_passives | 4.9459 | 7.7104 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9364 | dB | tt | 5.9364 | 5.9364 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7302 | dB | cold_fast_passives | 4.9635 | 7.7302 | met on the schematic |
 | phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
 | self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -82,18 +83,24 @@ fifth corners. The drawn core's own configuration
 | transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
 | transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
 | n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76377 | 1.6128 | met on the schematic |
-| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.803 | dBc | cold_fast_passives | -65.654 | -56.803 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.602 | dBc | cold_fast_passives | -64.437 | -56.602 | met on the schematic |
+| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.601 | dBc | cold_fast_passives | -64.051 | -56.601 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| supply power at tt within the plan's budget | at most 0.45 | 0.41924 | mW | tt | 0.41924 | 0.41924 | met on the schematic |
+| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0858 | dB | fast_hot_low_supply | 0.23925 | 1.0858 | missed on the schematic |
+| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7698 | dB | cold_fast_passives | 1.0896 | 6.7698 | missed on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
 
-The last seven rows are the project's own, beyond the specification. The
-function bench of the same run prints the transistors' HD3 (1 MHz, 200 mVppd,
-extracted core) beside the model's: -65.7, -63.9, -62.9, -56.8 and
--61.1 dBc at tt, slow_cold, fast_hot, cold_fast_passives and
-fast_hot_low_supply, against the model's -66.9, -69.2, -64.1, -63.4 and
--63.5 dBc. The model's f-3dB at tt is 4.886 MHz against the transistors'
-4.943 MHz. The 30 MHz rejection keeps under 1 dB of margin at the hot
-corners (notes/gm-fold-rejection.md).
+The rows from the sinks' room down are the project's own, beyond the
+specification. The rows missed in this run stand in signoff/pending with
+their best figures: the model's HD3 against the transistors' (missed by
+5.79 dB at slow_cold, 6.77 dB at cold_fast_passives, 3.16 dB at fast_hot_low_supply), and the model's 30 MHz rejection against tone30 (missed by
+1.05 dB at fast_hot, 1.09 dB at fast_hot_low_supply), where the boosters' loops, not yet resized, peak the
+transconductor's current. The run gave SIGNOFF FAIL on signoff/bierot.toml
+for these two rows, whose pending entries came after it, and because the
+follower fault's patch no longer applied to the follower's cut header; the
+patch is rebased (it applies with `patch --dry-run`) and was not run again.
+signoff/core.toml gave SIGNOFF PASS. The run took 4818 s, about half of it
+with other work sharing the cores.
 
 ## Two commands
 
@@ -143,13 +150,22 @@ rppd, rhigh, with junction areas and estimated wire loads), the sequencer is
 the kit's standard cells, and the switch-and-capacitor core is drawn by
 layout/core.py and extracted (C only) for every row of the filter. The
 z-domain model (model/) takes its parameters from block simulations at each
-corner (benches/model_bench.py), and the sequencer has its Icarus benches
-(rtl/tb_seq.sv, rtl/tb_seq_reset.sv) and the kit's stock OpenROAD flow
-(flow/run.sh, with a block-level fill ahead of the kit's DRC deck). The
-transconductor is folded, and the crossing ff, 85 C, 1.08 V is the
-project's fifth corner, fast_hot_low_supply, where every row holds.
-signoff/pending is empty. The bandwidth modes, the second-order mode and
-the drawing of the other blocks are not built yet.
+corner (benches/model_bench.py), the transconductor's response against
+frequency among them, and the tone30 and function benches run the model
+beside the transistors at the same corner (benches/paired_bench.py), so that
+its rejection and HD3 are held to the transistors' in rows of their own. The
+function bench's sampler is a bootstrapped switch (benches/sampler.spice),
+and the ADC's held samples have their own HD3 row. The sequencer has its
+Icarus benches (rtl/tb_seq.sv, rtl/tb_seq_reset.sv) and the kit's stock
+OpenROAD flow (flow/run.sh). The transconductor is folded, and the crossing
+ff, 85 C, 1.08 V is the project's fifth corner, fast_hot_low_supply.
+
+signoff/pending lists what is open: the model's HD3 against the
+transistors' at the two cold corners, and the transconductor's review items
+that are not built yet (the boosters' loop bench, rows and resizing, the
+trim's cut, two wire loads and the power-down branch, four file headers).
+The bandwidth modes, the second-order mode and the drawing of the other
+blocks are not built yet.
 
 doc/datasheet.md is the user's guide: pins, operating conditions, the
 results with their curves, and what changed from the ideal architecture and

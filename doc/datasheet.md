@@ -33,7 +33,7 @@ sampler. You place one instance for I and one for Q.
 | clock | 160 MHz, 100 ps edges, through 50 ohm |
 | input | at most 200 mVppd differential at 0.2 V common mode, through 100 ohm a side |
 | reference | 10 uA |
-| load | the ADC's sampler: a transmission gate and 1 pF a side, tracking half of each 40 MHz period |
+| load | the ADC's sampler: a bootstrapped NMOS switch and 1 pF a side, tracking half of each 40 MHz period (see Sampling the output) |
 
 Hold rst_n low while the supply ramps, then release it. The sequencer
 reaches its one-hot rotation within six clocks from any state, so a glitch
@@ -41,7 +41,7 @@ on clk does not leave it stuck.
 
 ## Performance
 
-The figures below come from the CI run of commit af5e703, whose circuits this page describes:
+The figures below come from the CI run of commit da3b710, whose circuits this page describes:
 `.ci/run` in a clean clone, which runs `signoff run` whole on
 signoff/bierot.toml and signoff/core.toml. `make plots` drew the curves from
 that run's folders and the model. "Extracted" means the whole filter with the
@@ -53,40 +53,45 @@ Ranges run over the five corners tt, slow_cold, fast_hot, cold_fast_passives
 (ss, -40 C, 1.08 V with fast passives) and fast_hot_low_supply (ff, 85 C,
 1.08 V with fast passives), unless the row names one corner.
 
-| quantity | limit | result | from |
-|---|---|---|---|
-| -3 dB frequency | 4.6 to 5.6 MHz | 4.94 to 5.02 MHz | extracted, step |
-| rejection at 30 MHz, re passband | at least 40 dB | 40.96 to 44.19 dB | extracted, tone30 |
-| passband peaking | at most 0.5 dB | 0.27 to 0.32 dB | extracted, step |
-| peaking under mismatch, 10 samples at tt | at most 0.5 dB | 0.28 dB worst | extracted, step |
-| input-referred offset sigma, 30 samples at tt | at most 4 mV | 2.80 mV | extracted, offset |
-| HD3, 1 MHz, 200 mVppd | at most -50 dBc | -69.2 to -63.4 dBc | model |
-| HD3 stretch aim | at most -60 dBc | met at every corner (-63.4 dBc worst) | model |
-| power at tt, clock, sequencer and reference included | at most 1.1 mW | 0.42 mW | extracted, function |
-| model's -3 dB frequency against the transistors', tt | within 3 % | 1.17 % (4.886 against 4.943 MHz) | model and extracted |
-| passband gain at 1 MHz | 3 to 9 dB | 4.95 to 7.71 dB | extracted, function |
-| CMFB phase margin | at least 45 deg | 58.0 to 70.0 deg | extracted, cmfb |
-| input-referred noise, 10 kHz to 5 MHz (an estimate from .noise, switches held) | none | 125 to 154 uV rms | extracted, noise |
-| sequencer bench failures | 0 | 0 | RTL |
-| sequencer outputs unknown after reset | 0 | 0 | RTL |
-| sequencer slack, slow and fast Liberty, 5 % derate | at least 0 | 0.346 ns and 0.112 ns | flow |
-| routing and DRC violations of the sequencer block | 0 | 0 | flow |
-| sinks' room, n1's lowest excursion | at least 7 kT/q | 7.18 to 8.36 kT/q | schematic, gm_dr1 |
-| follower source headroom, n3 at 0.38 V | at least 0.18 V | 0.23 to 0.65 V | schematic, follower_dc |
-| share of signal current in the fold sinks | at most 5 % | 0.51 to 0.75 % | schematic, gm_dr1 |
-| transconductor HD3, 1 MHz, 200 mVppd | at most -62 dBc | -71.2 to -63.0 dBc | schematic, gm_dr1 |
-| transconductor output conductance, a side | at most 8 uS | 1.31 to 2.75 uS | schematic, gm_dr1 |
-| n1 common mode less vcm_ref | -3 to 3 mV | -0.76 to 1.61 mV | schematic, gm_dr1 |
-| whole filter HD3 on transistors | at most -56 dBc | -65.7 to -56.8 dBc | extracted, function |
-| HD3 on the model, with margin | at most -58 dBc | -69.2 to -63.4 dBc | model |
-| power at tt, the plan's budget | at most 0.45 mW | 0.42 mW | extracted, function |
-| -3 dB frequency of the core alone | 4.6 to 5.6 MHz | 5.09 to 5.12 MHz | extracted core, core bench |
+The table is the run's spec/table.md. "Met on the schematic" means met with the drawn core extracted and the other blocks as netlists.
 
-The rows from "share of signal current" down to "power at tt, the plan's
-budget" are the project's own, beyond the specification. The supply power
-is 0.36 to 0.48 mW over the corners (function bench). At the crossing
-hot_slow_passives (ff, 85 C, 1.08 V with slow passives), outside the
-sign-off's corners, the figures are in notes/crossings.md.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9401 | MHz | slow_cold | 4.9401 | 5.0151 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.026 | dB | fast_hot | 41.026 | 44.343 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.31869 | dB | cold_fast_passives | 0.27443 | 0.31869 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29516 | dB | tt sample 5 | 0.27309 | 0.29516 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 2.7754 | mV | tt, sigma of 30 samples | 2.7754 | 2.7754 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.90834 | % | tt | 0.90834 | 0.90834 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9364 | dB | tt | 5.9364 | 5.9364 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7302 | dB | cold_fast_passives | 4.9635 | 7.7302 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
+| self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 | 0.3462 | ns | tt | 0.3462 | 0.3462 | met |
+| worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 | 0.1118 | ns | tt | 0.1118 | 0.1118 | met |
+| routing and DRC violations left by the stock flow on the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1778 | kT/q | cold_fast_passives | 7.1778 | 8.362 | met on the schematic |
+| follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.23451 | V | slow_cold | 0.23451 | 0.65196 | met on the schematic |
+| follower current source's margin past its own knee (98 % of its saturated line) with n3 at the top of the node range, 0.38 V | at least 0.05 | 0.083946 | V | slow_cold | 0.083946 | 0.48751 | met on the schematic |
+| share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.74824 | % | fast_hot_low_supply | 0.51331 | 0.74824 | met on the schematic |
+| transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
+| transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
+| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76377 | 1.6128 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.602 | dBc | cold_fast_passives | -64.437 | -56.602 | met on the schematic |
+| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.601 | dBc | cold_fast_passives | -64.051 | -56.601 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
+| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0858 | dB | fast_hot_low_supply | 0.23925 | 1.0858 | missed on the schematic |
+| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7698 | dB | cold_fast_passives | 1.0896 | 6.7698 | missed on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
+
+The rows from the sinks' room down are the project's own, beyond the
+specification. The rows missed in this run stand in signoff/pending with
+their best figures.
 
 ## Curves
 
@@ -118,26 +123,30 @@ itself.
 
 ![aliasing](aliasing.png)
 
-## HD3: model and transistors
+## The model against the transistors
 
 The model takes the transconductor's current over input and node voltage,
-the sinks' tail included, and solves the charge equations phase by phase. Its
-HD3 and the transistors' at 1 MHz, 200 mVppd, in the same run:
+the sinks' tail included, and its response against frequency, and solves the
+charge equations phase by phase. The tone30 and function benches run the
+whole filter on transistors and the model at the same corner
+(benches/paired_bench.py), so each pair of figures below comes from one
+bench of the performance section's run:
 
-| corner | model (dBc) | transistors, function bench (dBc) |
-|---|---|---|
-| tt | -66.9 | -65.7 |
-| slow_cold | -69.2 | -63.9 |
-| fast_hot | -64.1 | -62.9 |
-| cold_fast_passives | -63.4 | -56.8 |
-| fast_hot_low_supply | -63.5 | -61.1 |
+| corner | rejection, transistors (dB) | rejection, model (dB) | HD3, transistors' output (dBc) | HD3, held samples (dBc) | HD3, model (dBc) |
+|---|---|---|---|---|---|
+| tt | 42.86 | 42.16 | -64.44 | -64.05 | -66.88 |
+| slow_cold | 44.34 | 43.86 | -63.37 | -63.24 | -69.15 |
+| fast_hot | 41.03 | 39.98 | -62.97 | -62.61 | -64.06 |
+| cold_fast_passives | 42.33 | 42.09 | -56.60 | -56.60 | -63.37 |
+| fast_hot_low_supply | 41.06 | 39.98 | -60.30 | -60.21 | -63.47 |
 
-The model follows the transistors within 1.2 dB at tt and the hot corners.
-At the cold corners the transistors read 5 to 7 dB more, and the transconductor
-alone reads -71.2 and -63.0 dB there (gm_dr1): the rest comes from the core's
-switches and the follower, which the model takes as separate curves and
-which were not split further. HD3 is worst at cold_fast_passives, where the
-node swing is widest and the switches' resistance highest.
+The model's rejection follows the transistors' within 1.09 dB. Its HD3
+follows the transistors' continuous output within 2.4 dB where its row
+holds, and misses by 5.79 dB at slow_cold, 6.77 dB at cold_fast_passives, 3.16 dB at fast_hot_low_supply. At the cold corners the transconductor's
+dynamic response to the 160 MHz node steps adds distortion that its DC curves
+cannot carry (notes/model-hd3-cold-corners.md).
+That gap is open (signoff/pending). HD3 is worst at cold_fast_passives, where
+the node swing is widest and the switches' resistance highest.
 
 ## Power-down
 
@@ -183,9 +192,9 @@ ratio holds. The CMFB trims the sinks and puts n1's common mode within 2 mV
 of vcm_ref. The pair, its tails and its degeneration form one group of
 devices apart from the sinks, sources and CMFB.
 
-The fold changed the following, at the same rows and benches (this page's
-CI run at five corners, against the CI run of commit 3185436, before the
-fold, at four):
+The fold changed the following, at the same rows and benches (the CI run of
+commit af5e703 at five corners, with the earlier testbench sampler, against
+the CI run of commit 3185436, before the fold, at four):
 
 | quantity | before the fold | folded | from |
 |---|---|---|---|
@@ -204,6 +213,16 @@ The lower output conductance raised the passband gain by 0.4 to 1.0 dB. The
 boosters and the PMOS sources add noise at n1, and the sources' and trim
 pair's mismatch adds offset: both are the price of the headroom and the
 linearity.
+
+Each booster and its cascode form a feedback loop of their own. The design
+review measured their phase margin on the transconductor's held copy at 14
+to 21 degrees at tt, fast_hot and fast_hot_low_supply, with the current from
+the fold node to n1 peaking by up to 7.4 dB near 40 MHz. The boosters are not
+resized yet (signoff/pending). The peaking shows in the transconductor's
+response against frequency, which the model now takes: Gm rises by 2.7 to
+10.8 dB over its low-frequency value at 40 to 60 MHz over the corners (the
+model bench's held copy, notes/model-gm-frequency.md), and it costs the
+filter 30 MHz rejection at the hot corners.
 
 ## Sampling the output
 
@@ -375,7 +394,8 @@ whole filter's corner sits near 5.0 MHz with them.
 ## Verification
 
 Every figure on this page comes from one run of the project's CI, named in
-the performance section, unless its text names another command. The
+the performance section, unless its text names another command (the
+sampling section and the folded transconductor's comparison name theirs). The
 whole-filter rows run with the drawn core extracted (capacitance only) and
 the other blocks as their SPICE netlists with junction areas and estimated
 wire loads. Model figures come from the z-domain model (model/), whose

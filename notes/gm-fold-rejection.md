@@ -24,3 +24,7 @@ boosters' own loop is the first suspect.
 Not mended: a fix needs the transconductor's Gm against frequency (an AC
 bench of the held copy) and a choice between this rejection and the noise
 that the larger boosters bought.
+
+Since then the model bench takes that Gm against frequency, and the model's
+rejection falls to the transistors' within about 1 dB
+(notes/model-gm-frequency.md); the boosters are not resized yet.
