@@ -26,5 +26,8 @@ XDUT vdd 0 inp inn clk rst_n pd iref outp outn bierot
 .include sampler.spice
 VTRK trk 0 PULSE(0 {vdd} 0.45n 100p 100p 12.4n 25n)
 VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
-XSAMPP outp sp trk trkb vdd 0 adc_sampler
-XSAMPN outn sn trk trkb vdd 0 adc_sampler
+* The sampler runs from the ADC's own supply, ramped with the filter's, so that
+* the current that charges its bootstrap capacitors stays out of power_mw.
+VADC vadc 0 PWL(0 0 100n {vdd})
+XSAMPP outp sp trk trkb vadc 0 adc_sampler
+XSAMPN outn sn trk trkb vadc 0 adc_sampler

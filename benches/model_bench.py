@@ -312,6 +312,17 @@ def block_figures(params):
     }
 
 
+def emit(figures, prog):
+    """Print figures as `name = number`, all or none; the exit code."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{prog}: error: {name} = {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params-only", action="store_true", help="write params.json, run no model")
@@ -329,13 +340,7 @@ def main(argv=None):
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as err:
         print(f"model_bench: error: {err}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model_bench: error: {name} = {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit(figures, "model_bench")
 
 
 if __name__ == "__main__":

@@ -124,9 +124,7 @@ def main(argv=None):
     except (BenchError, OSError, ValueError) as err:
         print(f"paired_bench: error: {err}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return model_bench.emit(figures, "paired_bench")
 
 
 if __name__ == "__main__":

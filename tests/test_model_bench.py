@@ -291,3 +291,13 @@ def test_paired_bench_without_signoff_fails(monkeypatch, capsys):
     code = paired_bench.main(["--deck", "benches/tone30.sp", "--post", "true", "--pair", "rejection_db:rejection_db"])
     assert code == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_emit_prints_all_or_nothing(capsys):
+    assert model_bench.emit({"a_db": 1.5, "b_db": -2.25}, "x") == 0
+    assert capsys.readouterr().out == "a_db = 1.5\nb_db = -2.25\n"
+    for bad in ({"a_db": 1.0, "b_db": float("nan")}, {"a_db": float("inf"), "b_db": 1.0}):
+        assert model_bench.emit(bad, "x") == 1
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert "error" in captured.err

@@ -9,8 +9,8 @@ VR3P r3p 0 0.38
 VR3N r3n 0 0.14
 IBR ibr 0 10u
 XR vdd 0 r3p r3n ibr rtop rbottom bierot_follower
-CRT rtop 0 1p
-CRB rbottom 0 1p
+XCRT rtop 0 cap_cmim w=25.8u l=25.8u
+XCRB rbottom 0 cap_cmim w=25.8u l=25.8u
 
 * Ron: one sampler tracking a level, with 1 mV across its switch
 VA a 0 0.7
@@ -30,8 +30,8 @@ XSN outn sn trk trkb vdd 0 adc_sampler
 * on the output is read
 IBF ibf 0 10u
 XFR vdd 0 s3p s3n ibf refp refn bierot_follower
-CFP refp 0 1p
-CFN refn 0 1p
+XCFP refp 0 cap_cmim w=25.8u l=25.8u
+XCFN refn 0 cap_cmim w=25.8u l=25.8u
 VTRK trk 0 PULSE(0 {vdd} 0.45n 100p 100p 12.4n 25n)
 VTRKB trkb 0 PULSE({vdd} 0 0.45n 100p 100p 12.4n 25n)
 
