@@ -1,26 +1,5 @@
 * bierot_bias: bias mirrors and common-mode reference
 
-* pins and currents
-* iref    10 uA reference current flowing INTO this pin (from a source on vdd); taken by
-*         a cascoded NMOS reference and mirrored. No self-biasing, so no start-up state.
-* ib_gm   NMOS mirror output, sinks 10 uA out of the gm block's PMOS diode.
-* ib_fol  NMOS mirror output, sinks 10 uA out of the follower's PMOS diode (~vdd-0.5 V).
-* vcm_ref n-node common-mode reference, rising with temperature (design review DR1):
-*         at least 0.12 V + 7.1 kT/q at every corner, about 0.29 / 0.33 / 0.36 V at
-*         slow_cold / tt / fast_hot. It drives one gate.
-*         vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2): a constant part from a mirrored current
-*         in rppd (V0) and two stacked weak-inversion source-follower stages whose
-*         follower runs at about 1/16 of its diode's current density. `signoff sim
-*         signoff/bierot.toml bias_dc --corner tt,slow_cold,fast_hot,cold_fast_passives
-*         --samples 0` (schematic) gives 0.325, 0.287, 0.362 and 0.263 V.
-* pd      high: every branch off, all outputs at zero current; the reference current is
-*         then dumped to vss through MSWR, and vcm_ref is pulled to vss.
-* Current in operation: iref 10 + ib_gm 10 + ib_fol 10 + 4 (reference chain) = 34 uA.
-*
-* NMOS mirror unit: w=0.5u l=16u, one finger, 0.5 uA (strong inversion, 8 um^2 a finger
-* for matching); cascode unit w=4u l=1u, 0.5 uA (weak inversion). PMOS unit: w=2u l=4u,
-* 1 uA.
-
 .subckt bierot_bias vdd vss iref pd ib_gm ib_fol vcm_ref
 
 * ---- power-down --------------------------------------------------------------
@@ -33,6 +12,14 @@ XMIN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMSWR iref pd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * pdb low pulls the PMOS gate line to vdd, so the PMOS sources cannot float on
 XMSWP pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pdb low pulls the two mirror outputs to vdd as well, the gate lines of the gm block's
+* and the follower's PMOS mirrors: left to the diodes alone, those lines (tens of pF of
+* PMOS gate in the gm block) rise toward vdd only as fast as the diodes' falling current
+* charges them, and the mirrors kept drawing tens of uA for microseconds after pd
+* (pd_current; notes/bias-pd-mirror-lines.md). l=0.5u keeps their leakage in operation
+* to a few nA, under 0.1 % of the 10 uA outputs.
+XMSWG ib_gm pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSWF ib_fol pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * header of the two PTAT followers: off in pd (at Vgs=0 their w/l=96 still leaks ~0.1 uA
 * at 27 C, far more when hot); in operation ~2 mV drop at 1 uA
 XMSWD fd pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -42,6 +29,10 @@ XMSW2 g2 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMSWV vcm_ref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- NMOS cascode mirror of iref -----------------------------------------------
+* iref is taken by a cascoded NMOS reference and mirrored: no self-biasing, so no
+* start-up state. NMOS mirror unit: w=0.5u l=16u, one finger, 0.5 uA (strong
+* inversion, 8 um^2 a finger for matching); cascode unit w=4u l=1u, 0.5 uA (weak
+* inversion).
 * The kit's lv NMOS at l=4u still gains ~25 %/V of drain voltage, and the outputs sit
 * ~0.4 V above a plain diode; so every output is cascoded, and the reference's main
 * device sees the same drain voltage as the outputs' (resistor-biased wide-swing form):
@@ -63,6 +54,16 @@ XMN0 x0 nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=1
 * gm block reference: 20 units = 10 uA (1:1), cascoded; its output needs 0.31 V cold, 0.47 V hot
 XMNG xg nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
 XMCG ib_gm iref xg vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* start-up of the gm block's line: ib_gm carries the gate of every PMOS mirror in the
+* gm block, tens of pF, which 10 uA alone brought down from vdd in about 0.6 us after a
+* supply ramp. While the line is high, MKS (a small copy of those mirrors) is off, MKN
+* (one unit) holds kk low and MKK pulls the line down; once the mirrors conduct, MKS
+* outdraws MKN, kk rises to vdd and MKK is off (notes/gm-trim-offset.md). In pd, MKP
+* holds kk at vdd, so MKK cannot fight MSWG. In operation the branch draws 0.5 uA.
+XMKS kk ib_gm vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.68u pd=5.68u
+XMKN kk nb vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKK vss kk ib_gm vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKP kk pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * follower reference: 20 units = exactly 10 uA (1:1), cascoded; the follower mirrors it 1:4
 XMNF xf nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
 XMCF ib_fol iref xf vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
@@ -71,6 +72,7 @@ XMNP xp nb vss vss sg13_lv_nmos w=1u l=16u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.
 XMCP pg iref xp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * ---- PMOS mirror (gate line pg) -------------------------------------------------
+* PMOS unit: w=2u l=4u, 1 uA
 * PMOS reference diode, 1 uA (one unit)
 XMP0 pg pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * stage-1 diode current, 1 uA; also the current in R0
@@ -79,6 +81,10 @@ XMP1 g1 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMP2 g2 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- vcm_ref: constant part plus two PTAT stages -----------------------------
+* vcm_ref must hold at least 0.12 V + 7.1 kT/q at every corner (design review DR1):
+* vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2), a constant part from a mirrored current in
+* rppd (V0) and two stacked weak-inversion source-follower stages whose follower runs
+* at about 1/16 of its diode's current density. It drives one gate.
 * R0: V0 = 1 uA * 133 kOhm = 0.133 V at tt, rppd so that it follows the other rppd (+-10%).
 * Sized for cold_fast_passives, where V0 is 10 % low: at 106 kOhm vcm_ref was 0.243 V
 * there and left the transconductor's sinks 6.1 kT/q with n1 on vcm_ref
@@ -121,4 +127,5 @@ XCW14 xg vss cparasitic c=2f
 XCW15 xf vss cparasitic c=2f
 XCW16 xp vss cparasitic c=2f
 XCW17 fd vss cparasitic c=2f
+XCW18 kk vss cparasitic c=2f
 .ends bierot_bias

@@ -11,7 +11,7 @@
 .subckt bierot vdd vss inp inn clk rst_n pd iref outp outn
 XBIAS vdd vss iref pd ib_gm ib_fol vcm_ref bierot_bias
 * the CMFB amplifier's output (cmo) drives the trim pair's gates (cmi): one net here
-XGM vdd vss inp inn ib_gm vcm_ref n1p n1n cmfb cmfb bierot_gm
+XGM vdd vss inp inn ib_gm vcm_ref n1p n1n cmfb cmfb gkp gkn gkp gkn bierot_gm
 XSEQ vdd vss clk rst_n pd s0 s1 s2 s3 s4 s5 en seq
 XPH vdd vss s0 s1 s2 s3 s4 s5 en p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 bierot_phases
 XCORE vdd vss p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n1p n1n n3p n3n bierot_core

@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Xb vdd 0 iref 0 ib fol vcmr bierot_bias
 XMLF fol fol vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xg vdd 0 inp inn ib vcmr n1p n1n cmo cmi bierot_gm
+Xg vdd 0 inp inn ib vcmr n1p n1n cmo cmi gkp gkn gkp gkn bierot_gm
 Vsp sp 0 0.2
 Vsn sn 0 0.2
 Rsp sp inp 100

@@ -47,7 +47,7 @@ Iref1 vdd iref1 10u
 Xb1 vdd 0 iref1 0 ib1 fol1 vcmr1 bierot_bias
 XMLF1 fol1 fol1 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Vmg vdd vddg 0
-Xg1 vddg 0 inp1 inn1 ib1 vcmr1 n1p1 n1n1 cm1 cm1 bierot_gm
+Xg1 vddg 0 inp1 inn1 ib1 vcmr1 n1p1 n1n1 cm1 cm1 gkp1 gkn1 gkp1 gkn1 bierot_gm
 Vsp sp1 0 dc 0.2 ac 0.5 sin(0.2 {amp/2} {fin})
 Vsn sn1 0 dc 0.2 ac -0.5 sin(0.2 {-amp/2} {fin})
 Rsp sp1 inp1 100
@@ -60,7 +60,7 @@ Rl1 n1p1 n1n1 31.25k
 Iref2 vdd iref2 10u
 Xb2 vdd 0 iref2 0 ib2 fol2 vcmr2 bierot_bias
 XMLF2 fol2 fol2 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xg2 vdd 0 inp2 inn2 ib2 vcmr2 n1p2 n1n2 cmo2 cmi2 bierot_gm
+Xg2 vdd 0 inp2 inn2 ib2 vcmr2 n1p2 n1n2 cmo2 cmi2 gkp2 gkn2 gkp2 gkn2 bierot_gm
 * sweep handles: vid, vd, the held CM, the held cmi, and a phase for the trajectory
 Vvid vid 0 0
 Vvd vd 0 dc 0 ac 1

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vpd pd 0 0
 Xbias vdd 0 iref pd ibg ibf vcmr bierot_bias
-Xgm vdd 0 inp inn ibg vcmr n1p n1n cm cm bierot_gm
+Xgm vdd 0 inp inn ibg vcmr n1p n1n cm cm gkp gkn gkp gkn bierot_gm
 Xcore vdd 0 p p p p p p pb pb pb pb pb pb n1p n1n n3p n3n bierot_core
 Xfol vdd 0 n3p n3n ibf outp outn bierot_follower
 Xclp outp 0 cap_cmim w=25.8u l=25.8u
