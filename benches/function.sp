@@ -16,6 +16,12 @@ set num_threads=1
 * (notes/sim-timestep-rst-n.md).
 option reltol=1e-3 chgtol=1e-15
 
+* widen the truncation-error bound
+* trtol 28 against ngspice's 7 takes about 45 % fewer time points. The figures of the
+* rows move by under 0.1 % (HD3 by 0.03 dB), and the latch flips stay resolved
+* (notes/sim-trtol.md).
+option trtol=28
+
 * run from the supply ramp, clock and sequencer running
 save v(inp) v(inn) v(outp) v(outn) v(sp) v(sn) v(vdd) i(vvdd)
 * the history nodes for the model's comparison

@@ -20,6 +20,12 @@ set num_threads=1
 * (notes/sim-timestep-rst-n.md).
 option reltol=1e-3 chgtol=1e-15
 
+* widen the truncation-error bound
+* trtol 28 against ngspice's 7 takes about 45 % fewer time points. The figures of the
+* rows move by under 0.1 % (HD3 by 0.03 dB), and the latch flips stay resolved
+* (notes/sim-trtol.md).
+option trtol=28
+
 * run; the mismatch sample is the sign-off's
 save v(inp) v(inn) v(outp) v(outn)
 tran 0.25n 850n
