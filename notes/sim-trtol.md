@@ -40,6 +40,13 @@ the CI run folders of commits 59b33b3 and da3b710, same corner and seed).
 | | power_mw | 0.36390 | 0.36420 |
 | | held_error_mv | 0.253 | 0.261 |
 
+`make sim` on a fresh clone of commit dd1b095 (trtol 28, the ADC's sampler on its own
+supply) read at tt: function hd3_dbc -64.388 and hd3_held_dbc -63.923 dBc, tone30
+rejection_db 42.851 dB, step 4.9487 MHz and 0.2836 dB, against -64.437, -64.051,
+42.857, 4.9496 and 0.2840 in the CI run of da3b710 (trtol 7, the sampler on vdd).
+The held figure moved 0.13 dB with both changes together. make sim took 8.6 minutes
+of wall time and 19.5 CPU-minutes for its five benches.
+
 trtol 14 read offset_mv -1.67729 in 18,271 points (245 s). HD2, which has no
 row, rose from -98.1 to -89.4 dBc at cold_fast_passives: the numerical floor
 of the harmonic read, 30 dB under HD3.
