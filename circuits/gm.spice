@@ -109,13 +109,16 @@ XMKN n1n gkn xn vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=5
 * feed-through: 40u/2u inputs at 5 uA left 9-19 degrees of margin (notes/gm-booster-loop.md).
 * tail, 4 units = 10 uA: at 5 uA an input pair large enough for its offset (which the
 * sinks' output conductance turns into current at n1) was too slow for its own area
-* input pair 80u/1u in weak inversion: 80 um2 for the offset, l=1u for speed
+* input pair 60u/1u in weak inversion: 80u/1u left the fold node 0.07 dB more peaking at
+* cold_fast_passives for the same crossing, and 60 um2 keeps the offset within 0.03 mV
 * NMOS mirror load 6u/6u: 36 um2 for the load's share of the offset, 0.3 mV2 less than
 * 4u/4u; its mirror's pole, near 10 MHz, lies well below the loop's crossing, where
 * it costs little phase
-* Compensation, 310 fF in series with 14 kOhm rppd from the output: the capacitor
-* sets the loop's crossing at 19-31 MHz, the resistor's zero just above it buys the
-* phase that the fold node's pole takes
+* Compensation, 250 fF in series with 22 kOhm rppd from the output. The capacitor sets
+* the loop's crossing at 22-40 MHz, and the resistor's zero buys the phase that the
+* fold node's pole takes. The whole filter's HD3 at cold_fast_passives follows that
+* crossing (310 fF and 14 kOhm, 31 MHz there, read 0.26 dB worse), while the
+* transfer's peaking there bounds it (notes/gm-booster-loop.md).
 XMBTP btp ib vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 XMBAP bop xp btp vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMBRP bdp xsd btp vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u

@@ -243,26 +243,32 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        input offset on its own, 63 % of the variance of the measured 2.80 mV,
        and one slice would near 4 mV.
      - major
-     - Not mended in this state of the design: the trim pair still carries
-       24 uA. The cut to 10 to 20 % of the fold current, the CMFB's loop gain
-       taken from its amplifier, the aim row of 2.0 mV and the one-slice
-       estimate are open (signoff/pending).
-     - Row offset_sigma (at most 4 mV, 30 samples at tt): 2.78 mV in the
-       sign-off run (extracted).
+     - The trim pair carries about 6 uA (11 % of the fold node's current) at
+       l = 2.5 um, 19 fixed sink units carry the rest, and the CMFB's loop gain
+       comes from its amplifier (MCX). Tails and sources are 4 um long
+       (notes/gm-trim-offset.md, notes/gm-slice-offset.md).
+     - Rows gm_offset_sigma (block bench, at most 2 mV): 1.59 mV, and
+       offset_sigma_design (whole filter, at most 2 mV): 1.85 mV over the 30
+       fixed seeds, 12 of them in signoff sim and 18 by the same deck
+       (notes/gm-trim-offset.md). Row cmfb_margin (at least 55 degrees):
+       57.9 degrees at fast_hot on the first booster sizes. One slice:
+       2.21 mV (gm_slice_offset, no row).
    * - R6.2 The boosters' loops are nearly unstable
      - Measured by the review on the held copy: booster phase margin 14, 20
        and 21 degrees at tt, fast_hot and fast_hot_low_supply, and the
        fold-to-n1 current transfer peaking +7.4 dB at 40 MHz at tt.
      - blocking
-     - Not mended in this state of the design. The boosters' AC bench, its
-       two rows (phase margin at least 60 degrees, peaking at most +0.3 dB up
-       to 60 MHz), the resized boosters and the booster fault are open
-       (signoff/pending). The model now carries the peaking through Gm(f)
-       (R6.3).
-     - rejection_30mhz at every corner: 41.03 to 44.34 dB in the sign-off run
-       (extracted). The model bench's held copy shows the transfer's rise:
-       Gm peaks +2.7 to +10.8 dB at 40 to 60 MHz over the corners
-       (notes/model-gm-frequency.md).
+     - Boosters of 10 uA with 60u/1u inputs and 6u/6u loads, and 250 fF in
+       series with 22 kOhm at each output (notes/gm-booster-loop.md). The
+       held copy's AC bench benches/blocks/gm_boost.sp, and the fault
+       tests/faults/gm_booster_inputs_swapped.patch on booster_hold.
+     - Rows booster_margin (at least 60 degrees): 68.0 to 72.2 degrees,
+       fold_transfer_peaking (at most 0.3 dB): 0.15 to 0.27 dB, booster_hold:
+       within 0.8 mV (`signoff sim ... gm_boost`, five corners, schematic).
+       rejection_30mhz: 44.65 to 45.08 dB at tt, fast_hot and
+       fast_hot_low_supply; not read at slow_cold and cold_fast_passives,
+       where tone30's post refused the tone (signoff/pending). The fault was
+       not run on the final sizes.
    * - R6.3 The model cannot see R6.2
      - With DC curves behind one input pole the model read 1.4 to 3.0 dB more
        30 MHz rejection than tone30.

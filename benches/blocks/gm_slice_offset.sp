@@ -63,19 +63,19 @@ XMKP n1p gkp xp vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=5
 XMKN n1n gkn xn vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
 
 XMBTP btp ibq vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
-XMBAP bop xp btp vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XMBRP bdp xsd btp vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMBAP bop xp btp vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMBRP bdp xsd btp vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMBDP bdp bdp vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMBLP bop bdp vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCCP bop bzp cap_cmim w=14.4u l=14.4u
-XRZP bzp vss vss rppd w=0.5u l=27u
+XCCP bop bzp cap_cmim w=12.9u l=12.9u
+XRZP bzp vss vss rppd w=0.5u l=42u
 XMBTN btn ibq vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
-XMBAN bon xn btn vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XMBRN bdn xsd btn vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMBAN bon xn btn vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMBRN bdn xsd btn vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMBDN bdn bdn vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMBLN bon bdn vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCCN bon bzn cap_cmim w=14.4u l=14.4u
-XRZN bzn vss vss rppd w=0.5u l=27u
+XCCN bon bzn cap_cmim w=12.9u l=12.9u
+XRZN bzn vss vss rppd w=0.5u l=42u
 
 XMUP up ibq vdd vdd sg13_lv_pmos w=67.2u l=4u ng=7 as=14.208p ad=14.208p ps=79.76u pd=79.76u
 XMUN un ibq vdd vdd sg13_lv_pmos w=67.2u l=4u ng=7 as=14.208p ad=14.208p ps=79.76u pd=79.76u

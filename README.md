@@ -161,9 +161,9 @@ OpenROAD flow (flow/run.sh). The transconductor is folded, and the crossing
 ff, 85 C, 1.08 V is the project's fifth corner, fast_hot_low_supply.
 
 signoff/pending lists what is open: the model's HD3 against the
-transistors' at the two cold corners, and the transconductor's review items
-that are not built yet (the boosters' loop bench, rows and resizing, the
-trim's cut, two wire loads and the power-down branch, four file headers).
+transistors', the model's rejection at the cold corners, and 30 MHz rejection
+at slow_cold and cold_fast_passives, where tone30's post refused the output
+tone after the boosters were resized.
 The bandwidth modes, the second-order mode and the drawing of the other
 blocks are not built yet.
 

@@ -154,12 +154,14 @@ With pd high the clock is gated ahead of the ring, en falls and every switch
 opens, and the bias cell cuts its branches. The 10 uA reference keeps
 flowing into iref, and the clock buffer ahead of the clock gate keeps
 toggling while clk runs. In a transient at tt with the clock running
-(`signoff sim signoff/bierot.toml pd_current --corner tt`, schematic blocks
-with the extracted core, run on commit af5e703), the supply draws 11.6 uA
-besides the 10 uA reference in power-down, against 340 uA running. Before the
-fold it drew 8.7 and 274 uA; which of the new branches leaks the extra
-2.9 uA was not traced. Releasing pd restarts the
-ring where it stopped.
+(`signoff sim signoff/bierot.toml pd_current --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`,
+schematic blocks with the extracted core, on the boosters' first sizes of
+notes/gm-booster-loop.md), the supply draws 5.9, 5.2, 7.6, 5.1 and 6.2 uA
+besides the 10 uA reference in power-down, against 359 uA running at tt. In
+pd the bias cell pulls the transconductor's and the follower's gate lines to
+vdd, so their mirrors stop at once (notes/bias-pd-mirror-lines.md). Releasing
+pd restarts the ring where it stopped.
 
 ## Passband gain over corners
 
@@ -214,15 +216,108 @@ boosters and the PMOS sources add noise at n1, and the sources' and trim
 pair's mismatch adds offset: both are the price of the headroom and the
 linearity.
 
-Each booster and its cascode form a feedback loop of their own. The design
-review measured their phase margin on the transconductor's held copy at 14
-to 21 degrees at tt, fast_hot and fast_hot_low_supply, with the current from
-the fold node to n1 peaking by up to 7.4 dB near 40 MHz. The boosters are not
-resized yet (signoff/pending). The peaking shows in the transconductor's
-response against frequency, which the model now takes: Gm rises by 2.7 to
-10.8 dB over its low-frequency value at 40 to 60 MHz over the corners (the
-model bench's held copy, notes/model-gm-frequency.md), and it costs the
-filter 30 MHz rejection at the hot corners.
+Each booster and its cascode form a feedback loop of their own, which the
+fold node's capacitance and the input pair's charge feed-through make hard to
+hold. The boosters carry 10 uA each with a 60u/1u PMOS input pair, and a
+250 fF capacitor in series with 22 kOhm from each booster's output sets the
+loop's crossing at 22 to 40 MHz. Their loops keep at least 68 degrees of
+margin, and the current from a fold node into n1 peaks by at most 0.27 dB up
+to 60 MHz (see the figures below). The boosters' speed sets the whole
+filter's HD3 at cold_fast_passives, and the transfer's peaking there bounds
+that speed (notes/gm-booster-loop.md).
+
+### Transconductor pins
+
+| pin | function |
+|---|---|
+| vdd, vss | supply |
+| inp, inn | differential input, through the input RC pole |
+| ib | the PMOS mirror's diode, fed 10 uA by the bias cell (ib_gm) |
+| vcm_ref | reference for the n1 common mode, from the bias cell |
+| n1p, n1n | outputs into the first history nodes; n1p rises with inp |
+| cmo | the CMFB amplifier's output |
+| cmi | the trim pair's gates |
+| bop, bon | the boosters' outputs |
+| gkp, gkn | the NMOS cascodes' gates |
+
+The top ties cmo to cmi, bop to gkp and bon to gkn. A bench breaks the CMFB
+loop between cmo and cmi, and the boosters' loops between their outputs and
+the cascodes' gates.
+
+The PMOS mirror unit is 4.8u/2u at 2.5 uA (9.6u/4u where a mirror is long),
+and the sink unit 11u/4u at 2.5 uA. The block draws:
+
+| branch | current (uA) |
+|---|---|
+| mirror diode ib | 10 |
+| tails | 2 x 37.5 |
+| PMOS sources | 2 x 17.5 |
+| boosters | 2 x 10 |
+| sink reference | 15 |
+| cascode biases (ncas, pcas) | 2.5 + 5 |
+| CMFB amplifier | 20 |
+| total | 182.5 |
+
+Each fold node carries 55 uA. 19 sink units (47.5 uA) are a fixed mirror
+outside the CMFB loop, so the fold nodes' level is set at once after a
+supply ramp, and the trim pair takes the rest, about 6 uA. The CMFB's loop
+gain comes from its amplifier, not from the trim pair's ratio, because a
+large trim pair set most of the offset.
+
+### Transconductor figures
+
+Schematic of the bias cell and transconductor:
+`signoff sim signoff/bierot.toml gm_dr1 gm_boost gm_cmfb --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0` and
+`signoff sim signoff/bierot.toml gm_offset gm_slice_offset --corner tt
+--samples 30`.
+
+| figure | tt | slow_cold | fast_hot | cold_fast_passives | fast_hot_low_supply |
+|---|---|---|---|---|---|
+| Gm (uS) | 70.6 | 67.7 | 74.3 | 80.2 | 73.6 |
+| output conductance, a side (uS) | 1.82 | 1.32 | 2.73 | 2.09 | 2.75 |
+| fold share (%) | 0.53 | 0.56 | 0.67 | 0.57 | 0.74 |
+| closed-loop HD3, 200 mVppd (dBc) | -67.16 | -70.53 | -63.57 | -63.03 | -63.20 |
+| n1 CM less vcm_ref (mV) | 0.76 | 1.89 | -1.68 | 1.77 | -0.49 |
+| sinks' least drain voltage (kT/q) | 7.97 | 8.39 | 7.80 | 7.22 | 7.58 |
+| supply current (uA) | 182.8 | 180.7 | 183.9 | 180.8 | 182.5 |
+| CMFB margin, held copy (deg) | 63.1 | 64.7 | 59.7 | 62.4 | 59.7 |
+| booster margin (deg) | 72.0 | 72.2 | 68.6 | 68.0 | 68.9 |
+| booster crossing (MHz) | 29.1 | 40.4 | 22.5 | 37.4 | 22.2 |
+| fold-to-n1 peaking (dB) | 0.150 | 0.216 | 0.202 | 0.267 | 0.195 |
+| fold node less xsd (mV) | -0.13 | -0.77 | 0.70 | -0.79 | 0.77 |
+
+gm_dr1 loads n1 with the core's DC equivalent (31.25 kOhm across, 2.5 pF a
+side) and takes HD3 over the node range. gm_boost holds n1 at the closed
+loop's operating point and breaks each booster's loop at its output. The
+offset sigma over the 30 fixed seeds is 1.59 mV for the whole
+transconductor on the core's DC load (gm_offset) and 2.21 mV for one
+bandwidth slice (gm_slice_offset, an estimate for the bandwidth modes, on
+which no row stands).
+
+### Bias cell
+
+The bias cell takes iref in a cascoded NMOS reference and mirrors it. It has
+no self-biasing loop, so it needs no start-up circuit of its own. A small
+pull-down brings the transconductor's gate line ib_gm down from vdd after a
+supply ramp and lets go once the mirrors on it conduct.
+
+| pin | function |
+|---|---|
+| iref | 10 uA into the pin, from a source on vdd |
+| pd | high: every branch off, iref dumped to vss, vcm_ref pulled to vss, ib_gm and ib_fol pulled to vdd |
+| ib_gm | sinks 10 uA from the transconductor's PMOS diode |
+| ib_fol | sinks 10 uA from the follower's PMOS diode |
+| vcm_ref | the n1 common mode's reference, at least 0.12 V + 7.1 kT/q at every corner; it drives one gate |
+
+vcm_ref is a constant part, a mirrored 1 uA in 133 kOhm of rppd, plus two
+stacked weak-inversion source-follower stages, each adding UT ln 16. The cell
+draws 34.5 uA in operation: iref, the two 10 uA outputs and 4.5 uA in its
+own branches. `signoff sim signoff/bierot.toml bias_dc --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`
+(schematic, on the bias cell of this page) reads vcm_ref 0.325, 0.287, 0.362,
+0.263 and 0.355 V at tt, slow_cold, fast_hot, cold_fast_passives and
+fast_hot_low_supply.
 
 ## Sampling the output
 
@@ -359,8 +454,8 @@ as follows.
   capacitor does not scale: C1, C2 and C3 are 24, 5 and 5 units of one
   7.7 um cmim (about 2.16, 0.45 and 0.45 pF drawn), and Cr is 2 units.
 - **Folded transconductor with split sinks.** The pair folds into NMOS-sunk
-  nodes (see the section above). 30 uA of each fold node's 55 uA is a fixed
-  mirror outside the common-mode loop, and about 24 uA is a trim pair driven
+  nodes (see the section above). 47.5 uA of each fold node's 55 uA is a fixed
+  mirror outside the common-mode loop, and about 6 uA is a trim pair driven
   by the CMFB. The fixed share sets the common mode at once after a supply
   ramp.
 - **Minimum PMOS switches.** The nodes sit below 0.5 V, where only the NMOS

@@ -1,9 +1,5 @@
 # Power-down current: the PMOS mirror lines decay for microseconds
 
-Not landed: the sizes and benches named below were run on a working copy of the
-transconductor that is not in circuits/ yet; the circuits hold the sizes of
-commit 0d2461b, and signoff/pending lists the work.
-
 Symptom: benches/pd_current.sp read idd_pd_ua = 11.6 uA at tt (14.6 at
 fast_hot) on commit 0d2461b, against 8.7 uA before the fold; with this change's
 larger transconductor (tails and sources at l=4u, 10 uA boosters, wider sinks)
@@ -34,3 +30,7 @@ operation they leak a few nA. pd_current now reads 5.9, 5.2, 7.5, 5.1 and
 blocks' vdd-side PMOS devices, 0.18 uA of it the pcas diode XMUB, whose line
 decays with sref. bias_dc is unchanged apart from icell_pd_ua (0.002 uA at tt,
 0.05 uA at fast_hot).
+
+Landed. The pd_current figures above were run on the boosters' first sizes
+(80u/1u inputs) and were not run again on the final ones, which add no device
+on ib_gm's line beyond those.

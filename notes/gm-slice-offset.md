@@ -1,9 +1,5 @@
 # One bandwidth slice's offset by design: 2.5 mV, 3.0 on the fixed seeds
 
-Not landed: the sizes and benches named below were run on a working copy of the
-transconductor that is not in circuits/ yet; the circuits hold the sizes of
-commit 0d2461b, and signoff/pending lists the work.
-
 For the later bandwidth work (no row yet). benches/blocks/gm_slice_offset.sp
 carries a scaled copy of circuits/gm.spice as it stands with this note: the
 sliced group (pair 50u/0.5u, tails 36u/4u, each a quarter of the full area, and
@@ -34,3 +30,7 @@ the area throughout). The split by device was not measured for the slice; for
 the full block it is in notes/gm-trim-offset.md. To reach 3 mV on the fixed
 seeds with margin, the sinks' or the trim pair's share would have to fall, as
 for the full block.
+
+Landed. On the boosters' final sizes (60u/1u inputs, the copy in the bench
+updated with them) `signoff sim signoff/bierot.toml gm_slice_offset --corner
+tt --samples 30` reads an offset sigma of 2.21 mV (schematic).
