@@ -267,8 +267,9 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        within 0.8 mV (`signoff sim ... gm_boost`, five corners, schematic).
        rejection_30mhz: 44.65 to 45.08 dB at tt, fast_hot and
        fast_hot_low_supply; not read at slow_cold and cold_fast_passives,
-       where tone30's post refused the tone (signoff/pending). The fault was
-       not run on the final sizes.
+       where tone30's post refused the tone (signoff/pending). The fault puts
+       the fold node 157 to 209 mV off xsd (gm_boost's decks rerun by ngspice
+       on the patched netlist); signoff's fault run was not made.
    * - R6.3 The model cannot see R6.2
      - With DC curves behind one input pole the model read 1.4 to 3.0 dB more
        30 MHz rejection than tone30.
