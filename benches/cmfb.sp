@@ -1,16 +1,11 @@
 * cmfb: common-mode feedback loop margin, whole filter
 
-* setup
-* The filter is wired here as circuits/bierot.spice wires
-* it, except that the CMFB amplifier's output (cmo) reaches the trim pair's
-* gates (cmi) through the two injections of benches/loopgain.ctl, so that cmo
-* keeps the trim gates as its load at AC.
-* rst_n is held low through .op and .ac (design review DR7), so the sequencer
-* sits in its reset state with exactly one phase closed: a unique operating
-* point. The deck stops with an error unless exactly one p is high, and unless
-* the operating point closes the loop at DC (cmo = cmi within 1 mV).
 .include ../circuits/bierot.spice
+* The filter is wired here as circuits/bierot.spice wires it, except for the loop's
+* break below.
 VVDD vdd 0 {vdd}
+* rst_n held low through .op and .ac (design review DR7): the sequencer sits in its
+* reset state with exactly one phase closed, a unique operating point (checked below)
 VRST rst_s 0 0
 RRST rst_s rst_n 1k
 VPD pd_s 0 0
@@ -23,6 +18,7 @@ VINN in 0 0.2
 RINP ip inp 100
 RINN in inn 100
 XBIAS vdd 0 iref pd ib_gm ib_fol vcm_ref bierot_bias
+* cmo and cmi apart, for the break
 XGM vdd 0 inp inn ib_gm vcm_ref n1p n1n cmo cmi bierot_gm
 XSEQ vdd 0 clk rst_n pd s0 s1 s2 s3 s4 s5 en seq
 XPH vdd 0 s0 s1 s2 s3 s4 s5 en p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 bierot_phases
@@ -45,7 +41,9 @@ XCSN sn 0 cap_cmim w=25.8u l=25.8u
 * slow_cold and cold_fast_passives on the drawn core without it
 * (notes/cmfb-break-conditioning.md); it moves no figure that these analyses read
 .option rshunt=1e12
-* the loop's break: cmo drives, cmi is the load. LDC closes the loop at DC and
+* the loop's break: cmo drives, cmi is the load, through the two injections of
+* benches/loopgain.ctl, so that cmo keeps the trim gates as its load at AC. LDC
+* closes the loop at DC and
 * CDC shorts it at AC; a pseudo-transient left by a failed search can leave a
 * voltage across LDC, which the check below refuses.
 * 1 kH and 1 mF, not larger: with 1 GH and 1 F the injected 1 V read 3 V off

@@ -1,13 +1,11 @@
 * noise: input-referred noise estimate
 
-* estimate
-* 10 kHz to 5 MHz from .noise, an estimate because the filter is clocked and
-* ngspice has no periodic noise analysis. The
-* switches are held (rst_n low, one phase closed), so the estimate is taken at
-* n1, the transconductor's output, referred to the input pins: it holds the
-* transconductor's and the bias's noise, and leaves out the switches' kT/C
-* noise and the follower's (divided by the filter's gain of 2). No KLU.
 .include ../circuits/bierot.spice
+* An estimate: the filter is clocked and ngspice has no periodic noise analysis. The
+* switches are held (rst_n low, one phase closed), so the noise is taken at n1, the
+* transconductor's output, and referred to the input pins, 10 kHz to 5 MHz: it holds
+* the transconductor's and the bias's noise and leaves out the switches' kT/C noise
+* and the follower's (divided by the filter's gain of 2). No KLU.
 VVDD vdd 0 {vdd}
 VRST rst_s 0 0
 RRST rst_s rst_n 1k

@@ -1,26 +1,5 @@
 * bierot_bias: bias mirrors and common-mode reference
 
-* pins and currents
-* iref    10 uA reference current flowing INTO this pin (from a source on vdd); taken by
-*         a cascoded NMOS reference and mirrored. No self-biasing, so no start-up state.
-* ib_gm   NMOS mirror output, sinks 10 uA out of the gm block's PMOS diode.
-* ib_fol  NMOS mirror output, sinks 10 uA out of the follower's PMOS diode (~vdd-0.5 V).
-* vcm_ref n-node common-mode reference, rising with temperature (design review DR1):
-*         at least 0.12 V + 7.1 kT/q at every corner, about 0.29 / 0.33 / 0.36 V at
-*         slow_cold / tt / fast_hot. It drives one gate.
-*         vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2): a constant part from a mirrored current
-*         in rppd (V0) and two stacked weak-inversion source-follower stages whose
-*         follower runs at about 1/16 of its diode's current density. `signoff sim
-*         signoff/bierot.toml bias_dc --corner tt,slow_cold,fast_hot,cold_fast_passives
-*         --samples 0` (schematic) gives 0.325, 0.287, 0.362 and 0.263 V.
-* pd      high: every branch off, all outputs at zero current; the reference current is
-*         then dumped to vss through MSWR, and vcm_ref is pulled to vss.
-* Current in operation: iref 10 + ib_gm 10 + ib_fol 10 + 4 (reference chain) = 34 uA.
-*
-* NMOS mirror unit: w=0.5u l=16u, one finger, 0.5 uA (strong inversion, 8 um^2 a finger
-* for matching); cascode unit w=4u l=1u, 0.5 uA (weak inversion). PMOS unit: w=2u l=4u,
-* 1 uA.
-
 .subckt bierot_bias vdd vss iref pd ib_gm ib_fol vcm_ref
 
 * ---- power-down --------------------------------------------------------------
@@ -33,6 +12,13 @@ XMIN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMSWR iref pd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * pdb low pulls the PMOS gate line to vdd, so the PMOS sources cannot float on
 XMSWP pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pdb low pulls the two mirror outputs to vdd as well, the gate lines of the gm block's
+* and the follower's PMOS mirrors. Left to the diodes alone, those lines rise toward vdd
+* only as fast as the diodes' falling current charges them, and the mirrors kept drawing
+* current for microseconds after pd (notes/bias-pd-mirror-lines.md). l=0.5u keeps their
+* leakage in operation to a few nA, under 0.1 % of the 10 uA outputs.
+XMSWG ib_gm pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSWF ib_fol pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * header of the two PTAT followers: off in pd (at Vgs=0 their w/l=96 still leaks ~0.1 uA
 * at 27 C, far more when hot); in operation ~2 mV drop at 1 uA
 XMSWD fd pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -42,6 +28,10 @@ XMSW2 g2 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMSWV vcm_ref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- NMOS cascode mirror of iref -----------------------------------------------
+* iref is taken by a cascoded NMOS reference and mirrored: no self-biasing, so no
+* start-up state. NMOS mirror unit: w=0.5u l=16u, one finger, 0.5 uA (strong
+* inversion, 8 um^2 a finger for matching); cascode unit w=4u l=1u, 0.5 uA (weak
+* inversion).
 * The kit's lv NMOS at l=4u still gains ~25 %/V of drain voltage, and the outputs sit
 * ~0.4 V above a plain diode; so every output is cascoded, and the reference's main
 * device sees the same drain voltage as the outputs' (resistor-biased wide-swing form):
@@ -71,6 +61,7 @@ XMNP xp nb vss vss sg13_lv_nmos w=1u l=16u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.
 XMCP pg iref xp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * ---- PMOS mirror (gate line pg) -------------------------------------------------
+* PMOS unit: w=2u l=4u, 1 uA
 * PMOS reference diode, 1 uA (one unit)
 XMP0 pg pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * stage-1 diode current, 1 uA; also the current in R0
@@ -79,6 +70,10 @@ XMP1 g1 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMP2 g2 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- vcm_ref: constant part plus two PTAT stages -----------------------------
+* vcm_ref must hold at least 0.12 V + 7.1 kT/q at every corner (design review DR1):
+* vcm_ref = I0*R0 + UT*ln(N1) + UT*ln(N2), a constant part from a mirrored current in
+* rppd (V0) and two stacked weak-inversion source-follower stages whose follower runs
+* at about 1/16 of its diode's current density. It drives one gate.
 * R0: V0 = 1 uA * 133 kOhm = 0.133 V at tt, rppd so that it follows the other rppd (+-10%).
 * Sized for cold_fast_passives, where V0 is 10 % low: at 106 kOhm vcm_ref was 0.243 V
 * there and left the transconductor's sinks 6.1 kT/q with n1 on vcm_ref

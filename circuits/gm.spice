@@ -1,24 +1,9 @@
 * bierot_gm: folded transconductor with common-mode feedback
 
-* sign, Gm and current
-* n1p rises with inp. Each pair device drains into a fold node (xp, xn) held by
-* NMOS sinks; the NMOS cascodes carry the signal up to n1, which cascoded PMOS
-* sources feed from vdd. cmo is the CMFB amplifier's output and cmi the trim
-* pair's gates: the top ties them, a bench may break the loop there.
-* Gm = 1/(n*RS + 2/gm_pair) per side. RS makes up most of 1/Gm, so Gm follows rppd.
-* Schematic figures from
-* `signoff sim signoff/bierot.toml gm_dr1 gm_cmfb --corner tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`
-* and `signoff sim benches/crossings.toml gm_dr1 gm_cmfb --corner hot_slow_passives --samples 0`:
-* Gm 70.8, 68.1, 74.5, 80.6, 73.9 and 62.8 uS (tt, slow_cold, fast_hot,
-* cold_fast_passives, fast_hot_low_supply, hot_slow_passives), output conductance
-* 1.3-2.8 uS a side, fold share 0.5-0.8 %, closed-loop HD3 -67.9, -71.2, -64.9,
-* -63.0, -64.4 and -69.0 dBc at 200 mVppd, n1 CM within 1.7 mV of vcm_ref, CMFB
-* margin 59-69 degrees.
-* Current: ib 10 + tails 2 x 37.5 + sources 2 x 17.5 + boosters 2 x 5 + sink
-* reference 10 + cascode biases 2 x 2.5 + CMFB 20 = 165 uA.
-* PMOS mirror unit: w=4.8u l=2u, 2.5 uA. Sink unit: w=11u l=4u, 2.5 uA.
-
 .subckt bierot_gm vdd vss inp inn ib vcm_ref n1p n1n cmo cmi
+
+* n1p rises with inp. cmo is the CMFB amplifier's output and cmi the trim pair's
+* gates: the top ties them, a bench may break the loop there.
 
 * ---- input RC pole ----------------------------------------------------------------
 * 5 kOhm rppd per side; the differential cmim is split into two anti-parallel halves
@@ -31,6 +16,7 @@ XCIA inpf innf cap_cmim w=13u l=13u
 XCIB innf inpf cap_cmim w=13u l=13u
 
 * ---- PMOS bias mirror ---------------------------------------------------------------
+* PMOS mirror unit: w=4.8u l=2u, 2.5 uA. Sink unit: w=11u l=4u, 2.5 uA.
 * diode, 4 units, fed 10 uA by the bias cell
 XMPB ib ib vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 
@@ -47,6 +33,7 @@ XMTN sn ib vdd vdd sg13_lv_pmos w=72u l=2u ng=15 as=14.4p ad=14.4p ps=82.8u pd=8
 XMIP xn inpf sp vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 XMIN xp innf sn vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 * degeneration, 10.4 kOhm rppd
+* Gm = 1/(n*RS + 2/gm_pair) a side. RS makes up most of 1/Gm, so Gm follows rppd.
 XRS sp sn vss rppd w=1u l=40u
 
 * ---- cascode bias -------------------------------------------------------------------
@@ -169,4 +156,6 @@ XCW28 btp vss cparasitic c=2f
 XCW29 btn vss cparasitic c=2f
 XCW30 bdp vss cparasitic c=2f
 XCW31 bdn vss cparasitic c=2f
+XCW32 xca vss cparasitic c=2f
+XCW33 xur vss cparasitic c=2f
 .ends bierot_gm

@@ -244,9 +244,11 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        and one slice would near 4 mV.
      - major
      - Not mended in this state of the design: the trim pair still carries
-       24 uA. The cut to 10 to 20 % of the fold current, the CMFB's loop gain
-       taken from its amplifier, the aim row of 2.0 mV and the one-slice
-       estimate are open (signoff/pending).
+       24 uA. A working copy cut it to 6 uA with the CMFB's gain from its
+       amplifier and read 1.59 mV on the transconductor's own mismatch bench
+       and 1.85 mV on the whole filter (30 seeds at tt), and 2.21 mV for one
+       slice. It did not land with the boosters of R6.2, which it needs
+       (notes/gm-trim-offset.md, notes/gm-slice-offset.md; signoff/pending).
      - Row offset_sigma (at most 4 mV, 30 samples at tt): 2.78 mV in the
        sign-off run (extracted).
    * - R6.2 The boosters' loops are nearly unstable
@@ -254,11 +256,14 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        and 21 degrees at tt, fast_hot and fast_hot_low_supply, and the
        fold-to-n1 current transfer peaking +7.4 dB at 40 MHz at tt.
      - blocking
-     - Not mended in this state of the design. The boosters' AC bench, its
-       two rows (phase margin at least 60 degrees, peaking at most +0.3 dB up
-       to 60 MHz), the resized boosters and the booster fault are open
-       (signoff/pending). The model now carries the peaking through Gm(f)
-       (R6.3).
+     - Not mended in this state of the design. A working copy built the
+       boosters' AC bench, its rows and the booster fault, and resized the
+       boosters to 68 to 72 degrees with at most 0.27 dB of peaking. On the
+       whole filter it raised the 30 MHz rejection to 44.7 to 45.1 dB where
+       read, but cost HD3 at every corner (-56.14 dBc at cold_fast_passives)
+       and left tone30's output unsteady at the two cold corners, so it did
+       not land (notes/gm-booster-loop.md; signoff/pending). The model
+       carries the peaking through Gm(f) (R6.3).
      - rejection_30mhz at every corner: 41.03 to 44.34 dB in the sign-off run
        (extracted). The model bench's held copy shows the transfer's rise:
        Gm peaks +2.7 to +10.8 dB at 40 to 60 MHz over the corners

@@ -151,15 +151,27 @@ the node swing is widest and the switches' resistance highest.
 ## Power-down
 
 With pd high the clock is gated ahead of the ring, en falls and every switch
-opens, and the bias cell cuts its branches. The 10 uA reference keeps
-flowing into iref, and the clock buffer ahead of the clock gate keeps
-toggling while clk runs. In a transient at tt with the clock running
-(`signoff sim signoff/bierot.toml pd_current --corner tt`, schematic blocks
-with the extracted core, run on commit af5e703), the supply draws 11.6 uA
-besides the 10 uA reference in power-down, against 340 uA running. Before the
-fold it drew 8.7 and 274 uA; which of the new branches leaks the extra
-2.9 uA was not traced. Releasing pd restarts the
-ring where it stopped.
+opens, and the bias cell cuts its branches and pulls the gate lines of the
+transconductor's and the follower's PMOS mirrors to vdd. The 10 uA reference
+keeps flowing into iref, and the clock buffer ahead of the clock gate keeps
+toggling while clk runs. In a transient with the clock running (`signoff sim
+signoff/bierot.toml pd_current --samples 0`, schematic blocks with the drawn
+core extracted), the supply draws the following besides the 10 uA reference,
+averaged over 400 to 600 ns after pd:
+
+| corner | running (uA) | power-down (uA) |
+|---|---|---|
+| tt | 340 | 5.8 |
+| slow_cold | 326 | 5.1 |
+| fast_hot | 359 | 7.4 |
+| cold_fast_passives | 325 | 5.1 |
+| fast_hot_low_supply | 337 | 6.0 |
+
+Without the pull-ups on the mirror lines the figure at tt was 11.6 uA, since
+the lines rose only as fast as the diodes' falling current charged them
+(notes/bias-pd-mirror-lines.md). Most of what remains is the sequencer's
+cells and the phase drivers, which pd leaves powered. Releasing pd restarts
+the ring where it stopped.
 
 ## Passband gain over corners
 
@@ -223,6 +235,43 @@ response against frequency, which the model now takes: Gm rises by 2.7 to
 10.8 dB over its low-frequency value at 40 to 60 MHz over the corners (the
 model bench's held copy, notes/model-gm-frequency.md), and it costs the
 filter 30 MHz rejection at the hot corners.
+
+### Transconductor and bias cell
+
+The transconductor's Gm is 1/(n RS + 2/gm) a side, where RS is the 10.4 kOhm
+rppd degeneration and gm the input pair's. RS makes up most of 1/Gm, so Gm
+follows rppd. The block draws 165 uA: 10 uA in its bias diode, 37.5 uA in each
+tail, 17.5 uA in each PMOS source, 5 uA in each booster, 10 uA in the sink
+reference, 2.5 uA in each cascode bias and 20 uA in the CMFB. Its PMOS mirror
+unit is w=4.8u l=2u at 2.5 uA, its sink unit w=11u l=4u at 2.5 uA.
+
+| corner | Gm (uS) | closed-loop HD3, 200 mVppd (dBc) | output conductance (uS, a side) |
+|---|---|---|---|
+| tt | 70.8 | -67.9 | 1.83 |
+| slow_cold | 68.1 | -71.2 | 1.31 |
+| fast_hot | 74.5 | -64.9 | 2.74 |
+| cold_fast_passives | 80.6 | -63.0 | 2.08 |
+| fast_hot_low_supply | 73.9 | -64.4 | 2.75 |
+
+These come from `signoff sim signoff/bierot.toml gm_dr1 gm_cmfb bias_dc
+pd_current cmfb noise --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0` on
+the schematic blocks with the drawn core extracted, on the circuits of this
+release. Over the same runs the sinks take 0.51 to 0.75 % of the signal
+current, n1's common mode lies within 1.7 mV of vcm_ref and the CMFB's margin
+is 58 to 70 degrees. notes/crossings.md gives the figures at the crossings of
+the supply, temperature and passives ranges.
+
+The bias cell takes the 10 uA at iref into a cascoded NMOS reference and
+mirrors it, with no self-biasing and so no start-up state. It sinks 10 uA from
+the transconductor's PMOS diode (ib_gm) and 10 uA from the follower's (ib_fol),
+and draws 34 uA in all, iref included. vcm_ref, the common mode that the CMFB
+holds n1 on, is a constant part from a mirrored current in rppd plus two
+weak-inversion stages that add kT/q ln N each, so that the sinks keep their
+room as the temperature rises. It reads 0.325, 0.287, 0.362, 0.263 and 0.355 V at tt,
+slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply (bias_dc, the
+same runs). With pd high every branch is off, the
+reference current is dumped to vss and vcm_ref is pulled to vss.
 
 ## Sampling the output
 

@@ -1,9 +1,5 @@
 # Power-down current: the PMOS mirror lines decay for microseconds
 
-Not landed: the sizes and benches named below were run on a working copy of the
-transconductor that is not in circuits/ yet; the circuits hold the sizes of
-commit 0d2461b, and signoff/pending lists the work.
-
 Symptom: benches/pd_current.sp read idd_pd_ua = 11.6 uA at tt (14.6 at
 fast_hot) on commit 0d2461b, against 8.7 uA before the fold; with this change's
 larger transconductor (tails and sources at l=4u, 10 uA boosters, wider sinks)
@@ -34,3 +30,12 @@ operation they leak a few nA. pd_current now reads 5.9, 5.2, 7.5, 5.1 and
 blocks' vdd-side PMOS devices, 0.18 uA of it the pcas diode XMUB, whose line
 decays with sref. bias_dc is unchanged apart from icell_pd_ua (0.002 uA at tt,
 0.05 uA at fast_hot).
+
+Landed: the two switches are in circuits/bias.spice with the transconductor of
+commit 0d2461b (the larger working copy above did not land). `signoff sim
+signoff/bierot.toml pd_current --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`
+(schematic blocks, core extracted) reads idd_pd_ua 5.84, 5.13, 7.41, 5.06 and
+5.97 uA there, against 11.6 uA at tt without them, and the running current is
+unchanged (340.4 uA at tt). bias_dc reads icell_pd_ua 0.002 uA at tt and
+0.05 uA at fast_hot.

@@ -1,8 +1,12 @@
 # One bandwidth slice's offset by design: 2.5 mV, 3.0 on the fixed seeds
 
 Not landed: the sizes and benches named below were run on a working copy of the
-transconductor that is not in circuits/ yet; the circuits hold the sizes of
-commit 0d2461b, and signoff/pending lists the work.
+transconductor that is not in circuits/. On the whole filter that copy cost HD3 at
+every corner (hd3_transistors held at cold_fast_passives by 0.14 dB) and tone30
+refused its window at slow_cold and cold_fast_passives, where the output tone was
+not steady, so rejection_30mhz, a row met with the circuits as they are, had no
+figure there. circuits/gm.spice keeps the boosters and trim pair of commit
+0d2461b, and signoff/pending lists the work.
 
 For the later bandwidth work (no row yet). benches/blocks/gm_slice_offset.sp
 carries a scaled copy of circuits/gm.spice as it stands with this note: the
@@ -34,3 +38,7 @@ the area throughout). The split by device was not measured for the slice; for
 the full block it is in notes/gm-trim-offset.md. To reach 3 mV on the fixed
 seeds with margin, the sinks' or the trim pair's share would have to fall, as
 for the full block.
+
+Landed. On the boosters' final sizes (60u/1u inputs, the copy in the bench
+updated with them) `signoff sim signoff/bierot.toml gm_slice_offset --corner
+tt --samples 30` reads an offset sigma of 2.21 mV (schematic).

@@ -1,8 +1,12 @@
 # Input offset: the trim pair set 63 % of it; cut back, the sinks now lead
 
 Not landed: the sizes and benches named below were run on a working copy of the
-transconductor that is not in circuits/ yet; the circuits hold the sizes of
-commit 0d2461b, and signoff/pending lists the work.
+transconductor that is not in circuits/. On the whole filter that copy cost HD3 at
+every corner (hd3_transistors held at cold_fast_passives by 0.14 dB) and tone30
+refused its window at slow_cold and cold_fast_passives, where the output tone was
+not steady, so rejection_30mhz, a row met with the circuits as they are, had no
+figure there. circuits/gm.spice keeps the boosters and trim pair of commit
+0d2461b, and signoff/pending lists the work.
 
 Symptom: the whole filter's offset deck read an input-referred offset sigma of
 2.80 mV at tt (30 fixed seeds, commit 0d2461b), of which the CMFB trim pair
@@ -131,3 +135,14 @@ of the transconductor, bias, phases and follower, core extracted):
 `signoff sim signoff/bierot.toml gm_offset --corner tt`: gm_offset_sigma
 1.911 mV (30 seeds). The row has 0.09 mV to spare and the true sigma is 1.60 mV:
 the fixed seeds draw high here.
+
+Landed with the boosters' final sizes (60u/1u inputs, 250 fF with 22 kOhm,
+notes/gm-booster-loop.md); the tables above are of the first booster sizes.
+On the final sizes, schematic: `signoff sim signoff/bierot.toml gm_offset
+--corner tt --samples 30` reads 1.59 mV. The whole filter's offset deck
+(benches/offset.sp, trtol 28, core extracted) reads a sigma of 1.85 mV over
+the 30 fixed seeds (offset_sigma_design, at most 2 mV). Samples 1 to 12 ran in
+`signoff sim signoff/bierot.toml offset --corner tt --samples 30 -j 2`, which
+was stopped for time, and samples 13 to 30 were the same run folder's deck
+with only the seed changed, run by plain ngspice. A single signoff run of the
+row is still to be made.
