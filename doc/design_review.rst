@@ -249,8 +249,9 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        and 1.85 mV on the whole filter (30 seeds at tt), and 2.21 mV for one
        slice. It did not land with the boosters of R6.2, which it needs
        (notes/gm-trim-offset.md, notes/gm-slice-offset.md; signoff/pending).
-     - Row offset_sigma (at most 4 mV, 30 samples at tt): 2.78 mV in the
-       sign-off run (extracted).
+     - Row offset_sigma (at most 4 mV, 30 samples at tt): 3.29 mV in the
+       CI run of 3e08748 (extracted; 2.78 mV in that of da3b710, whose
+       bias cell had two devices fewer ahead of the mismatch draws).
    * - R6.2 The boosters' loops are nearly unstable
      - Measured by the review on the held copy: booster phase margin 14, 20
        and 21 degrees at tt, fast_hot and fast_hot_low_supply, and the

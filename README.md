@@ -40,7 +40,7 @@ source follower per side buffers the last node into the ADC's sampler.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone (empty
-HOME) of commit da3b710, whose circuits, benches and configurations this page
+HOME) of commit 3e08748, whose circuits, benches and configurations this page
 describes, which ran `signoff run` whole on signoff/bierot.toml and
 signoff/core.toml. The table is the former's spec/table.md. The whole-filter
 rows run with the drawn core extracted (C only) and the other blocks as
@@ -58,18 +58,18 @@ core_f3db holds on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9401 | MHz | slow_cold | 4.9401 | 5.0151 | met on the schematic |
-| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.026 | dB | fast_hot | 41.026 | 44.343 | met on the schematic |
-| passband peaking, from the step response | at most 0.5 | 0.31869 | dB | cold_fast_passives | 0.27443 | 0.31869 | met on the schematic |
-| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29516 | dB | tt sample 5 | 0.27309 | 0.29516 | met on the schematic |
-| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 2.7754 | mV | tt, sigma of 30 samples | 2.7754 | 2.7754 | met on the schematic |
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9404 | MHz | slow_cold | 4.9404 | 5.017 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.025 | dB | fast_hot | 41.025 | 44.347 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.32071 | dB | cold_fast_passives | 0.2748 | 0.32071 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29495 | dB | tt sample 10 | 0.26703 | 0.29495 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 3.2869 | mV | tt, sigma of 30 samples | 3.2869 | 3.2869 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
-| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.90834 | % | tt | 0.90834 | 0.90834 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.89165 | % | tt | 0.89165 | 0.89165 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
 | input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9364 | dB | tt | 5.9364 | 5.9364 | met on the schematic |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7302 | dB | cold_fast_passives | 4.9635 | 7.7302 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9341 | dB | tt | 5.9341 | 5.9341 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7304 | dB | cold_fast_passives | 4.9657 | 7.7304 | met on the schematic |
 | phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
 | self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -82,25 +82,25 @@ core_f3db holds on the extracted core.
 | share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.74824 | % | fast_hot_low_supply | 0.51331 | 0.74824 | met on the schematic |
 | transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
 | transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
-| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76377 | 1.6128 | met on the schematic |
-| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.602 | dBc | cold_fast_passives | -64.437 | -56.602 | met on the schematic |
-| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.601 | dBc | cold_fast_passives | -64.051 | -56.601 | met on the schematic |
+| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76383 | 1.6128 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.625 | dBc | cold_fast_passives | -64.393 | -56.625 | met on the schematic |
+| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.591 | dBc | cold_fast_passives | -63.925 | -56.591 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0858 | dB | fast_hot_low_supply | 0.23925 | 1.0858 | missed on the schematic |
-| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7698 | dB | cold_fast_passives | 1.0896 | 6.7698 | missed on the schematic |
-| supply power at tt within the plan's budget | at most 0.45 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
+| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0909 | dB | fast_hot_low_supply | 0.23925 | 1.0909 | missed on the schematic |
+| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7469 | dB | cold_fast_passives | 0.94567 | 6.7469 | missed on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
 
 The rows from the sinks' room down are the project's own, beyond the
-specification. The rows missed in this run stand in signoff/pending with
-their best figures: the model's HD3 against the transistors' (missed by
-5.79 dB at slow_cold, 6.77 dB at cold_fast_passives, 3.16 dB at fast_hot_low_supply), and the model's 30 MHz rejection against tone30 (missed by
-1.05 dB at fast_hot, 1.09 dB at fast_hot_low_supply), where the boosters' loops, not yet resized, peak the
-transconductor's current. The run gave SIGNOFF FAIL on signoff/bierot.toml
-for these two rows, whose pending entries came after it, and because the
-follower fault's patch no longer applied to the follower's cut header; the
-patch is rebased (it applies with `patch --dry-run`) and was not run again.
-signoff/core.toml gave SIGNOFF PASS. The run took 4818 s, about half of it
-with other work sharing the cores.
+specification. The two rows missed in this run stand in signoff/pending with
+their best figures: the model's HD3 against the transistors' (5.90 dB at
+slow_cold, 6.75 dB at cold_fast_passives and 3.07 dB at fast_hot_low_supply,
+at most 3), and the model's 30 MHz rejection against tone30 (1.05 dB at
+fast_hot and 1.09 dB at fast_hot_low_supply, at most 1), where the
+boosters' loops, not yet resized, peak the transconductor's current. The run
+gave SIGNOFF OPEN on signoff/bierot.toml, all that failed being on the
+pending list, which is not a sign-off, and SIGNOFF PASS on
+signoff/core.toml. It took 2462 s (41.0 minutes) on 8 cores and 280
+CPU-minutes (user time of the whole run).
 
 ## Two commands
 
@@ -160,10 +160,10 @@ Icarus benches (rtl/tb_seq.sv, rtl/tb_seq_reset.sv) and the kit's stock
 OpenROAD flow (flow/run.sh). The transconductor is folded, and the crossing
 ff, 85 C, 1.08 V is the project's fifth corner, fast_hot_low_supply.
 
-signoff/pending lists what is open: the model's HD3 against the
-transistors' at the two cold corners, and the transconductor's review items
-that are not built yet (the boosters' loop bench, rows and resizing, the
-trim's cut, two wire loads and the power-down branch, four file headers).
+signoff/pending lists what is open: the model's HD3 and 30 MHz rejection
+against the transistors', and the transconductor's review items that are not
+in the design yet (the boosters' loop bench, rows and resizing, and the trim's
+cut, whose working copy cost the whole filter HD3).
 The bandwidth modes, the second-order mode and the drawing of the other
 blocks are not built yet.
 
