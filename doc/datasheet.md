@@ -41,10 +41,12 @@ on clk does not leave it stuck.
 
 ## Performance
 
-The figures below come from the CI run of commit da3b710, whose circuits this page describes:
-`.ci/run` in a clean clone, which runs `signoff run` whole on
+The table below comes from the CI run of commit 3e08748, whose circuits this page
+describes. The curves and the other figures of this section come from the CI
+run of commit da3b710, whose decks ran at trtol 7 and whose bias cell had no
+pull-ups on its mirror lines. Each is `.ci/run` in a clean clone, which runs `signoff run` whole on
 signoff/bierot.toml and signoff/core.toml. `make plots` drew the curves from
-that run's folders and the model. "Extracted" means the whole filter with the
+the da3b710 run's folders and the model. "Extracted" means the whole filter with the
 drawn core extracted (capacitance only) and the other blocks as SPICE
 netlists with junction areas and estimated wire loads. "Model" means the
 z-domain model with parameters from block simulations at the same corner.
@@ -57,18 +59,18 @@ The table is the run's spec/table.md. "Met on the schematic" means met with the 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9401 | MHz | slow_cold | 4.9401 | 5.0151 | met on the schematic |
-| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.026 | dB | fast_hot | 41.026 | 44.343 | met on the schematic |
-| passband peaking, from the step response | at most 0.5 | 0.31869 | dB | cold_fast_passives | 0.27443 | 0.31869 | met on the schematic |
-| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29516 | dB | tt sample 5 | 0.27309 | 0.29516 | met on the schematic |
-| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 2.7754 | mV | tt, sigma of 30 samples | 2.7754 | 2.7754 | met on the schematic |
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9404 | MHz | slow_cold | 4.9404 | 5.017 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.025 | dB | fast_hot | 41.025 | 44.347 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.32071 | dB | cold_fast_passives | 0.2748 | 0.32071 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29495 | dB | tt sample 10 | 0.26703 | 0.29495 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 3.2869 | mV | tt, sigma of 30 samples | 3.2869 | 3.2869 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
-| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.90834 | % | tt | 0.90834 | 0.90834 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.89165 | % | tt | 0.89165 | 0.89165 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
 | input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9364 | dB | tt | 5.9364 | 5.9364 | met on the schematic |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7302 | dB | cold_fast_passives | 4.9635 | 7.7302 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9341 | dB | tt | 5.9341 | 5.9341 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7304 | dB | cold_fast_passives | 4.9657 | 7.7304 | met on the schematic |
 | phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
 | self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -81,17 +83,20 @@ The table is the run's spec/table.md. "Met on the schematic" means met with the 
 | share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.74824 | % | fast_hot_low_supply | 0.51331 | 0.74824 | met on the schematic |
 | transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
 | transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
-| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76377 | 1.6128 | met on the schematic |
-| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.602 | dBc | cold_fast_passives | -64.437 | -56.602 | met on the schematic |
-| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.601 | dBc | cold_fast_passives | -64.051 | -56.601 | met on the schematic |
+| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76383 | 1.6128 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.625 | dBc | cold_fast_passives | -64.393 | -56.625 | met on the schematic |
+| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.591 | dBc | cold_fast_passives | -63.925 | -56.591 | met on the schematic |
 | HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0858 | dB | fast_hot_low_supply | 0.23925 | 1.0858 | missed on the schematic |
-| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7698 | dB | cold_fast_passives | 1.0896 | 6.7698 | missed on the schematic |
-| supply power at tt within the plan's budget | at most 0.45 | 0.42305 | mW | tt | 0.42305 | 0.42305 | met on the schematic |
+| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0909 | dB | fast_hot_low_supply | 0.23925 | 1.0909 | missed on the schematic |
+| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7469 | dB | cold_fast_passives | 0.94567 | 6.7469 | missed on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
 
 The rows from the sinks' room down are the project's own, beyond the
 specification. The rows missed in this run stand in signoff/pending with
-their best figures.
+their best figures. The offset's 30 samples read 3.29 mV here against 2.78 mV
+in the run of da3b710: the two devices added to the bias cell, which the decks
+instance first, move every later device's mismatch draw, so the seeds draw
+other samples (not checked further).
 
 ## Curves
 
@@ -151,17 +156,27 @@ the node swing is widest and the switches' resistance highest.
 ## Power-down
 
 With pd high the clock is gated ahead of the ring, en falls and every switch
-opens, and the bias cell cuts its branches. The 10 uA reference keeps
-flowing into iref, and the clock buffer ahead of the clock gate keeps
-toggling while clk runs. In a transient at tt with the clock running
-(`signoff sim signoff/bierot.toml pd_current --corner
-tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`,
-schematic blocks with the extracted core, on the boosters' first sizes of
-notes/gm-booster-loop.md), the supply draws 5.9, 5.2, 7.6, 5.1 and 6.2 uA
-besides the 10 uA reference in power-down, against 359 uA running at tt. In
-pd the bias cell pulls the transconductor's and the follower's gate lines to
-vdd, so their mirrors stop at once (notes/bias-pd-mirror-lines.md). Releasing
-pd restarts the ring where it stopped.
+opens, and the bias cell cuts its branches and pulls the gate lines of the
+transconductor's and the follower's PMOS mirrors to vdd. The 10 uA reference
+keeps flowing into iref, and the clock buffer ahead of the clock gate keeps
+toggling while clk runs. In a transient with the clock running (`signoff sim
+signoff/bierot.toml pd_current --samples 0`, schematic blocks with the drawn
+core extracted), the supply draws the following besides the 10 uA reference,
+averaged over 400 to 600 ns after pd:
+
+| corner | running (uA) | power-down (uA) |
+|---|---|---|
+| tt | 340 | 5.8 |
+| slow_cold | 326 | 5.1 |
+| fast_hot | 359 | 7.4 |
+| cold_fast_passives | 325 | 5.1 |
+| fast_hot_low_supply | 337 | 6.0 |
+
+Without the pull-ups on the mirror lines the figure at tt was 11.6 uA, since
+the lines rose only as fast as the diodes' falling current charged them
+(notes/bias-pd-mirror-lines.md). Most of what remains is the sequencer's
+cells and the phase drivers, which pd leaves powered. Releasing pd restarts
+the ring where it stopped.
 
 ## Passband gain over corners
 
@@ -216,108 +231,52 @@ boosters and the PMOS sources add noise at n1, and the sources' and trim
 pair's mismatch adds offset: both are the price of the headroom and the
 linearity.
 
-Each booster and its cascode form a feedback loop of their own, which the
-fold node's capacitance and the input pair's charge feed-through make hard to
-hold. The boosters carry 10 uA each with a 60u/1u PMOS input pair, and a
-250 fF capacitor in series with 22 kOhm from each booster's output sets the
-loop's crossing at 22 to 40 MHz. Their loops keep at least 68 degrees of
-margin, and the current from a fold node into n1 peaks by at most 0.27 dB up
-to 60 MHz (see the figures below). The boosters' speed sets the whole
-filter's HD3 at cold_fast_passives, and the transfer's peaking there bounds
-that speed (notes/gm-booster-loop.md).
+Each booster and its cascode form a feedback loop of their own. The design
+review measured their phase margin on the transconductor's held copy at 14
+to 21 degrees at tt, fast_hot and fast_hot_low_supply, with the current from
+the fold node to n1 peaking by up to 7.4 dB near 40 MHz. The boosters are not
+resized yet (signoff/pending). The peaking shows in the transconductor's
+response against frequency, which the model now takes: Gm rises by 2.7 to
+10.8 dB over its low-frequency value at 40 to 60 MHz over the corners (the
+model bench's held copy, notes/model-gm-frequency.md), and it costs the
+filter 30 MHz rejection at the hot corners.
 
-### Transconductor pins
+### Transconductor and bias cell
 
-| pin | function |
-|---|---|
-| vdd, vss | supply |
-| inp, inn | differential input, through the input RC pole |
-| ib | the PMOS mirror's diode, fed 10 uA by the bias cell (ib_gm) |
-| vcm_ref | reference for the n1 common mode, from the bias cell |
-| n1p, n1n | outputs into the first history nodes; n1p rises with inp |
-| cmo | the CMFB amplifier's output |
-| cmi | the trim pair's gates |
-| bop, bon | the boosters' outputs |
-| gkp, gkn | the NMOS cascodes' gates |
+The transconductor's Gm is 1/(n RS + 2/gm) a side, where RS is the 10.4 kOhm
+rppd degeneration and gm the input pair's. RS makes up most of 1/Gm, so Gm
+follows rppd. The block draws 165 uA: 10 uA in its bias diode, 37.5 uA in each
+tail, 17.5 uA in each PMOS source, 5 uA in each booster, 10 uA in the sink
+reference, 2.5 uA in each cascode bias and 20 uA in the CMFB. Its PMOS mirror
+unit is w=4.8u l=2u at 2.5 uA, its sink unit w=11u l=4u at 2.5 uA.
 
-The top ties cmo to cmi, bop to gkp and bon to gkn. A bench breaks the CMFB
-loop between cmo and cmi, and the boosters' loops between their outputs and
-the cascodes' gates.
+| corner | Gm (uS) | closed-loop HD3, 200 mVppd (dBc) | output conductance (uS, a side) |
+|---|---|---|---|
+| tt | 70.8 | -67.9 | 1.83 |
+| slow_cold | 68.1 | -71.2 | 1.31 |
+| fast_hot | 74.5 | -64.9 | 2.74 |
+| cold_fast_passives | 80.6 | -63.0 | 2.08 |
+| fast_hot_low_supply | 73.9 | -64.4 | 2.75 |
 
-The PMOS mirror unit is 4.8u/2u at 2.5 uA (9.6u/4u where a mirror is long),
-and the sink unit 11u/4u at 2.5 uA. The block draws:
+These come from `signoff sim signoff/bierot.toml gm_dr1 gm_cmfb bias_dc
+pd_current cmfb noise --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0` on
+the schematic blocks with the drawn core extracted, on the circuits of this
+release. Over the same runs the sinks take 0.51 to 0.75 % of the signal
+current, n1's common mode lies within 1.7 mV of vcm_ref and the CMFB's margin
+is 58 to 70 degrees. notes/crossings.md gives the figures at the crossings of
+the supply, temperature and passives ranges.
 
-| branch | current (uA) |
-|---|---|
-| mirror diode ib | 10 |
-| tails | 2 x 37.5 |
-| PMOS sources | 2 x 17.5 |
-| boosters | 2 x 10 |
-| sink reference | 15 |
-| cascode biases (ncas, pcas) | 2.5 + 5 |
-| CMFB amplifier | 20 |
-| total | 182.5 |
-
-Each fold node carries 55 uA. 19 sink units (47.5 uA) are a fixed mirror
-outside the CMFB loop, so the fold nodes' level is set at once after a
-supply ramp, and the trim pair takes the rest, about 6 uA. The CMFB's loop
-gain comes from its amplifier, not from the trim pair's ratio, because a
-large trim pair set most of the offset.
-
-### Transconductor figures
-
-Schematic of the bias cell and transconductor:
-`signoff sim signoff/bierot.toml gm_dr1 gm_boost gm_cmfb --corner
-tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0` and
-`signoff sim signoff/bierot.toml gm_offset gm_slice_offset --corner tt
---samples 30`.
-
-| figure | tt | slow_cold | fast_hot | cold_fast_passives | fast_hot_low_supply |
-|---|---|---|---|---|---|
-| Gm (uS) | 70.6 | 67.7 | 74.3 | 80.2 | 73.6 |
-| output conductance, a side (uS) | 1.82 | 1.32 | 2.73 | 2.09 | 2.75 |
-| fold share (%) | 0.53 | 0.56 | 0.67 | 0.57 | 0.74 |
-| closed-loop HD3, 200 mVppd (dBc) | -67.16 | -70.53 | -63.57 | -63.03 | -63.20 |
-| n1 CM less vcm_ref (mV) | 0.76 | 1.89 | -1.68 | 1.77 | -0.49 |
-| sinks' least drain voltage (kT/q) | 7.97 | 8.39 | 7.80 | 7.22 | 7.58 |
-| supply current (uA) | 182.8 | 180.7 | 183.9 | 180.8 | 182.5 |
-| CMFB margin, held copy (deg) | 63.1 | 64.7 | 59.7 | 62.4 | 59.7 |
-| booster margin (deg) | 72.0 | 72.2 | 68.6 | 68.0 | 68.9 |
-| booster crossing (MHz) | 29.1 | 40.4 | 22.5 | 37.4 | 22.2 |
-| fold-to-n1 peaking (dB) | 0.150 | 0.216 | 0.202 | 0.267 | 0.195 |
-| fold node less xsd (mV) | -0.13 | -0.77 | 0.70 | -0.79 | 0.77 |
-
-gm_dr1 loads n1 with the core's DC equivalent (31.25 kOhm across, 2.5 pF a
-side) and takes HD3 over the node range. gm_boost holds n1 at the closed
-loop's operating point and breaks each booster's loop at its output. The
-offset sigma over the 30 fixed seeds is 1.59 mV for the whole
-transconductor on the core's DC load (gm_offset) and 2.21 mV for one
-bandwidth slice (gm_slice_offset, an estimate for the bandwidth modes, on
-which no row stands).
-
-### Bias cell
-
-The bias cell takes iref in a cascoded NMOS reference and mirrors it. It has
-no self-biasing loop, so it needs no start-up circuit of its own. A small
-pull-down brings the transconductor's gate line ib_gm down from vdd after a
-supply ramp and lets go once the mirrors on it conduct.
-
-| pin | function |
-|---|---|
-| iref | 10 uA into the pin, from a source on vdd |
-| pd | high: every branch off, iref dumped to vss, vcm_ref pulled to vss, ib_gm and ib_fol pulled to vdd |
-| ib_gm | sinks 10 uA from the transconductor's PMOS diode |
-| ib_fol | sinks 10 uA from the follower's PMOS diode |
-| vcm_ref | the n1 common mode's reference, at least 0.12 V + 7.1 kT/q at every corner; it drives one gate |
-
-vcm_ref is a constant part, a mirrored 1 uA in 133 kOhm of rppd, plus two
-stacked weak-inversion source-follower stages, each adding UT ln 16. The cell
-draws 34.5 uA in operation: iref, the two 10 uA outputs and 4.5 uA in its
-own branches. `signoff sim signoff/bierot.toml bias_dc --corner
-tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`
-(schematic, on the bias cell of this page) reads vcm_ref 0.325, 0.287, 0.362,
-0.263 and 0.355 V at tt, slow_cold, fast_hot, cold_fast_passives and
-fast_hot_low_supply.
+The bias cell takes the 10 uA at iref into a cascoded NMOS reference and
+mirrors it, with no self-biasing and so no start-up state. It sinks 10 uA from
+the transconductor's PMOS diode (ib_gm) and 10 uA from the follower's (ib_fol),
+and draws 34 uA in all, iref included. vcm_ref, the common mode that the CMFB
+holds n1 on, is a constant part from a mirrored current in rppd plus two
+weak-inversion stages that add kT/q ln N each, so that the sinks keep their
+room as the temperature rises. It reads 0.325, 0.287, 0.362, 0.263 and 0.355 V at tt,
+slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply (bias_dc, the
+same runs). With pd high every branch is off, the
+reference current is dumped to vss and vcm_ref is pulled to vss.
 
 ## Sampling the output
 
@@ -454,8 +413,8 @@ as follows.
   capacitor does not scale: C1, C2 and C3 are 24, 5 and 5 units of one
   7.7 um cmim (about 2.16, 0.45 and 0.45 pF drawn), and Cr is 2 units.
 - **Folded transconductor with split sinks.** The pair folds into NMOS-sunk
-  nodes (see the section above). 47.5 uA of each fold node's 55 uA is a fixed
-  mirror outside the common-mode loop, and about 6 uA is a trim pair driven
+  nodes (see the section above). 30 uA of each fold node's 55 uA is a fixed
+  mirror outside the common-mode loop, and about 24 uA is a trim pair driven
   by the CMFB. The fixed share sets the common mode at once after a supply
   ramp.
 - **Minimum PMOS switches.** The nodes sit below 0.5 V, where only the NMOS
