@@ -71,6 +71,15 @@ XMUB pcas pcas vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMRF sref ib vdd vdd sg13_lv_pmos w=28.8u l=2u ng=6 as=6.912p ad=5.472p ps=41.28u pd=31.08u
 XMSD xsd sref vss vss sg13_lv_nmos w=66u l=4u ng=6 as=15.84p ad=12.54p ps=90.88u pd=68.28u
 XMSDK sref ncas xsd vss sg13_lv_nmos w=85.5u l=1u ng=9 as=17.67p ad=17.67p ps=98.72u pd=98.72u
+* start-up of sref: the sinks' gates, about 10 pF, which 15 uA alone took to their
+* level 300 ns after the supply ramp at slow_cold. While sref is low the sinks are off
+* and the PMOS sources lift the fold nodes toward vdd, so each fold node's follower
+* here charges sref; as the sinks conduct, the fold nodes fall to 0.08 V, under sref,
+* and the followers are off (Vgs about -0.2 V) with no current and no mismatch. w/l 2
+* gives tens of uA when a fold node sits at 1 V; their gates add under 1 fF to it
+* (notes/gm-startup-cold.md).
+XMQP vdd xp sref vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQN vdd xn sref vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 19 units each (the sink unit is w=11u l=4u at 2.5 uA). Their mismatch is the largest
 * part of the input offset left (1.2 mV of sigma); at l=5u the whole read 1.61 mV
 * against 1.67, but their drain capacitance on the fold node raised the boosters'
