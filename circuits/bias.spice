@@ -57,20 +57,16 @@ XMCG ib_gm iref xg vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u 
 * start-up of the gm block's line: ib_gm carries the gate of every PMOS mirror in the
 * gm block, tens of pF, which 10 uA alone brought down from vdd in about 0.6 us after a
 * supply ramp. While the line is high, MKS (a small copy of those mirrors) is off, MKN
-* (one unit) holds kk low, the inverter MKI/MKJ drives kkb high and MKK pulls the line
-* down; once the mirrors conduct, MKS outdraws MKN, kk rises to vdd and MKK is off. An
-* NMOS pull-down, since a PMOS follower from kk stalled at its threshold, 0.6 V at
-* slow_cold against the line's 0.525 V, and left the sinks' line sref 0.2 V short at
-* 250 ns (notes/gm-startup-cold.md). In pd, MKP holds kk at vdd and kkb at vss, so MKK
-* cannot fight MSWG. In operation the branch draws 0.5 uA; the inverter draws leakage.
+* (one unit) holds kk low and MKK pulls the line down; once the mirrors conduct, MKS
+* outdraws MKN, kk rises to vdd and MKK is off (notes/gm-trim-offset.md). In pd, MKP
+* holds kk at vdd, so MKK cannot fight MSWG. In operation the branch draws 0.5 uA.
+* A PMOS follower, not an NMOS pull-down: an NMOS from an inverted kk held the line at
+* 0.32 V through the supply ramp at tt, and its 200 ns climb back from below moved a
+* mismatch sample's output past the step deck's settling bound (notes/gm-startup-cold.md).
 XMKS kk ib_gm vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.68u pd=5.68u
 XMKN kk nb vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKK vss kk ib_gm vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMKP kk pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* inverter: long enough that its through current stays near 10 uA while kk crosses
-XMKI kkb kk vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKJ kkb kk vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* pull-down: some 100 uA at kkb = vdd, several times the line's 10 uA, so it leads
-XMKK ib_gm kkb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * follower reference: 20 units = exactly 10 uA (1:1), cascoded; the follower mirrors it 1:4
 XMNF xf nb vss vss sg13_lv_nmos w=10u l=16u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
 XMCF ib_fol iref xf vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
@@ -135,5 +131,4 @@ XCW15 xf vss cparasitic c=2f
 XCW16 xp vss cparasitic c=2f
 XCW17 fd vss cparasitic c=2f
 XCW18 kk vss cparasitic c=2f
-XCW19 kkb vss cparasitic c=2f
 .ends bierot_bias
