@@ -16,9 +16,12 @@ Severity: *blocking*, a specification row fails; *major*, a row passes without
 margin or on a false measurement; *minor*, a budget, record or comment is
 wrong. "Extracted" figures come from the drawn core (layout/core.py, extracted
 with C only) inside the whole filter; "schematic" figures from the blocks'
-netlists. "The sign-off run" is ``signoff run signoff/bierot.toml`` in the
-clean-clone CI run of commit da3b710, whose circuits this table describes;
-``signoff sim ... --samples 0`` runs one bench without mismatch.
+netlists. "The sign-off run" is ``signoff run signoff/bierot.toml`` in a
+clean-clone CI run: for R6.1 to R6.7 that of commit 905a8f7, whose circuits this
+table describes; for the rows before them that of commit da3b710, before the
+boosters, trim pair and start-up of R6.1 and R6.2 changed the transconductor,
+and their figures were not run again. ``signoff sim ... --samples 0`` runs one
+bench without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -243,32 +246,32 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        input offset on its own, 63 % of the variance of the measured 2.80 mV,
        and one slice would near 4 mV.
      - major
-     - Not mended in this state of the design: the trim pair still carries
-       24 uA. A working copy cut it to 6 uA with the CMFB's gain from its
-       amplifier and read 1.59 mV on the transconductor's own mismatch bench
-       and 1.85 mV on the whole filter (30 seeds at tt), and 2.21 mV for one
-       slice. It did not land with the boosters of R6.2, which it needs
-       (notes/gm-trim-offset.md, notes/gm-slice-offset.md; signoff/pending).
-     - Row offset_sigma (at most 4 mV, 30 samples at tt): 3.29 mV in the
-       CI run of 3e08748 (extracted; 2.78 mV in that of da3b710, whose
-       bias cell had two devices fewer ahead of the mismatch draws).
+     - The trim pair carries about 6 uA (11 % of the fold node's current) at
+       l = 2.5 um, 19 fixed sink units carry the rest, and the CMFB's loop gain
+       comes from its amplifier (MCX). Tails and sources are 4 um long
+       (notes/gm-trim-offset.md, notes/gm-slice-offset.md).
+     - Rows gm_offset_sigma (block bench, at most 2 mV): 1.61 mV, and
+       offset_sigma_design (whole filter, at most 2 mV): 1.82 mV over the
+       30 fixed seeds in the sign-off run. Row cmfb_margin (at least 55
+       degrees): 58.5 degrees worst in the sign-off run. One slice:
+       2.21 mV (gm_slice_offset, signoff sim on commit 905a8f7; no row until
+       the slices).
    * - R6.2 The boosters' loops are nearly unstable
      - Measured by the review on the held copy: booster phase margin 14, 20
        and 21 degrees at tt, fast_hot and fast_hot_low_supply, and the
        fold-to-n1 current transfer peaking +7.4 dB at 40 MHz at tt.
      - blocking
-     - Not mended in this state of the design. A working copy built the
-       boosters' AC bench, its rows and the booster fault, and resized the
-       boosters to 68 to 72 degrees with at most 0.27 dB of peaking. On the
-       whole filter it raised the 30 MHz rejection to 44.7 to 45.1 dB where
-       read, but cost HD3 at every corner (-56.14 dBc at cold_fast_passives)
-       and left tone30's output unsteady at the two cold corners, so it did
-       not land (notes/gm-booster-loop.md; signoff/pending). The model
-       carries the peaking through Gm(f) (R6.3).
-     - rejection_30mhz at every corner: 41.03 to 44.34 dB in the sign-off run
-       (extracted). The model bench's held copy shows the transfer's rise:
-       Gm peaks +2.7 to +10.8 dB at 40 to 60 MHz over the corners
-       (notes/model-gm-frequency.md).
+     - Boosters of 10 uA with 60u/1u inputs and 6u/6u loads, and 250 fF in
+       series with 22 kOhm at each output (notes/gm-booster-loop.md). The
+       held copy's AC bench benches/blocks/gm_boost.sp, and the fault
+       tests/faults/gm_booster_inputs_swapped.patch on booster_hold. The
+       slower start-up that the longer sink and mirror lines brought at the
+       cold corners is mended (notes/gm-startup-cold.md).
+     - Rows booster_margin (at least 60 degrees): 68.0 to 72.1 degrees,
+       fold_transfer_peaking (at most 0.3 dB): 0.15 to 0.27 dB, booster_hold (within
+       5 mV): within 0.79 mV in the sign-off run (schematic). rejection_30mhz:
+       43.82 to 45.98 dB (extracted). The fault puts the fold node off xsd and misses
+       booster_hold; caught in the sign-off run.
    * - R6.3 The model cannot see R6.2
      - With DC curves behind one input pole the model read 1.4 to 3.0 dB more
        30 MHz rejection than tone30.
@@ -279,13 +282,17 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        (benches/paired_bench.py) that run the whole filter and the model at
        the same corner. tone30 reads its held reference and its tone in one
        window (notes/deck-windows.md).
-     - Row rejection_agreement (at most 1 dB) at every corner: 0.69, 0.48, 1.05, 0.24, 1.09 at tt, slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply; missed at fast_hot and fast_hot_low_supply and listed in signoff/pending dB in
+     - Row rejection_agreement (at most 1 dB) at every corner: 0.69, 0.74, 0.71, 0.48, 0.73 dB at
+       tt, slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply in
        the sign-off run.
    * - R6.4 A 2.5 us bw 10 deck reads during start-up
      - sref's large gate fed by 2.5 uA settles only after about 2.4 us at
        slow_cold.
      - major
-     - Belongs to the bandwidth modes, not built yet.
+     - Belongs to the bandwidth modes, not built yet. At the one rate built,
+       the fold-node followers onto sref charge that line after a supply
+       ramp; the output comes up about 200 ns after the ramp starts at tt and
+       300 ns at the cold corners (notes/gm-startup-cold.md).
      - None yet: the bw 10 deck comes with the bandwidth modes.
    * - R6.5 No circuit fault moves a figure of the model
      - The degeneration fault stopped the model bench at slow_cold, where the
@@ -306,8 +313,9 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        (benches/sampler.spice), with a block bench of its Ron and hold error
        (benches/blocks/sampler.sp). The datasheet gives the output range and
        the Ron that the ADC's switch needs.
-     - Row hd3_held (at most -56 dBc) at every corner: -64.05, -63.24, -62.61, -56.60, -60.21 at the five corners dBc in the
-       sign-off run (extracted), beside hd3_transistors, -64.44 to -56.60 dBc.
+     - Row hd3_held (at most -56 dBc) at every corner: -63.54, -62.55, -61.79, -56.59, -59.48 dBc at tt,
+       slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply in the
+       sign-off run (extracted), beside hd3_transistors, -63.98 to -56.65 dBc.
    * - R6.7 The model's HD3 is too good at the cold corners
      - The model reads 5 to 7 dB less HD3 than the transistors at slow_cold and
        cold_fast_passives.
@@ -317,6 +325,10 @@ clean-clone CI run of commit da3b710, whose circuits this table describes;
        filter's own n1 waveforms); the transconductor's dynamic response to
        the 160 MHz node steps dominates at cold_fast_passives
        (notes/model-hd3-cold-corners.md). The term is not in the model yet.
-     - Row hd3_agreement (at most 3 dB) at every corner: 2.44, 5.79, 1.09, 6.77, 3.16 at tt, slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply dB in the
-       sign-off run; missed by 5.79 dB at slow_cold, 6.77 dB at cold_fast_passives, 3.16 dB at fast_hot_low_supply and listed in
-       signoff/pending.
+       On the boosters' transconductor, n1's output capacitance against node
+       voltage, tried on a scratch copy of the model, takes the gap at
+       cold_fast_passives to 2.51 dB but leaves 6.94 dB at slow_cold; it is
+       not in the model either.
+     - Row hd3_agreement (at most 3 dB) at every corner: 3.02, 6.61, 1.42, 6.81, 3.46 dB at tt,
+       slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply in the
+       sign-off run; missed by 3.02 dB at tt, 6.61 dB at slow_cold, 6.81 dB at cold_fast_passives, 3.46 dB at fast_hot_low_supply and listed in signoff/pending.

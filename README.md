@@ -40,7 +40,7 @@ source follower per side buffers the last node into the ADC's sampler.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone (empty
-HOME) of commit 3e08748, whose circuits, benches and configurations this page
+HOME) of commit 905a8f7, whose circuits, benches and configurations this page
 describes, which ran `signoff run` whole on signoff/bierot.toml and
 signoff/core.toml. The table is the former's spec/table.md. The whole-filter
 rows run with the drawn core extracted (C only) and the other blocks as
@@ -49,58 +49,60 @@ calls such a row "met on the schematic" because not every block is drawn.
 The rows on the model take their parameters from block simulations at each
 corner; tone30 and function run the model beside the transistors at the same
 corner, so their agreement rows compare figures of one bench. The
-transconductor's rows are its block bench gm_dr1 (schematic); the
-sequencer's rows come from its Icarus benches and its OpenROAD flow. "Where"
-is the corner of the worst figure; cold_fast_passives and
-fast_hot_low_supply are the project's fourth and fifth corners. The drawn
+transconductor's rows are its block benches gm_dr1, gm_boost and gm_offset
+(schematic); the sequencer's rows come from its Icarus benches and its
+OpenROAD flow. "Where" is the corner of the worst figure; cold_fast_passives
+and fast_hot_low_supply are the project's fourth and fifth corners. The drawn
 core's own configuration (signoff/core.toml) passes DRC and LVS, and its row
 core_f3db holds on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9404 | MHz | slow_cold | 4.9404 | 5.017 | met on the schematic |
-| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.025 | dB | fast_hot | 41.025 | 44.347 | met on the schematic |
-| passband peaking, from the step response | at most 0.5 | 0.32071 | dB | cold_fast_passives | 0.2748 | 0.32071 | met on the schematic |
-| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29495 | dB | tt sample 10 | 0.26703 | 0.29495 | met on the schematic |
-| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 3.2869 | mV | tt, sigma of 30 samples | 3.2869 | 3.2869 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
-| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.89165 | % | tt | 0.89165 | 0.89165 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
-| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9341 | dB | tt | 5.9341 | 5.9341 | met on the schematic |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7304 | dB | cold_fast_passives | 4.9657 | 7.7304 | met on the schematic |
-| phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.8707 | MHz | slow_cold | 4.8707 | 4.9516 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 43.824 | dB | cold_fast_passives | 43.824 | 45.982 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.31877 | dB | fast_hot | 0.21517 | 0.31877 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.27094 | dB | tt sample 10 | 0.2419 | 0.27094 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 1.8155 | mV | tt, sigma of 30 samples | 1.8155 | 1.8155 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -62.962 | dBc | fast_hot_low_supply | -69.308 | -62.962 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.44197 | mW | tt | 0.44197 | 0.44197 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.65886 | % | tt | 0.65886 | 0.65886 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -62.962 | dBc | fast_hot_low_supply | -69.308 | -62.962 | met on the schematic (stretch) |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 134.37 | uV rms | tt | 113.98 | 136.8 | measured on the schematic (stretch) |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9006 | dB | tt | 5.9006 | 5.9006 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.6816 | dB | cold_fast_passives | 4.9046 | 7.6816 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 58.511 | deg | fast_hot | 58.511 | 66.181 | met on the schematic |
 | self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 | 0.3462 | ns | tt | 0.3462 | 0.3462 | met |
 | worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 | 0.1118 | ns | tt | 0.1118 | 0.1118 | met |
 | routing and DRC violations left by the stock flow on the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1778 | kT/q | cold_fast_passives | 7.1778 | 8.362 | met on the schematic |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.22 | kT/q | cold_fast_passives | 7.22 | 8.3949 | met on the schematic |
 | follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.23451 | V | slow_cold | 0.23451 | 0.65196 | met on the schematic |
 | follower current source's margin past its own knee (98 % of its saturated line) with n3 at the top of the node range, 0.38 V | at least 0.05 | 0.083946 | V | slow_cold | 0.083946 | 0.48751 | met on the schematic |
-| share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.74824 | % | fast_hot_low_supply | 0.51331 | 0.74824 | met on the schematic |
-| transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
-| transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
-| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76383 | 1.6128 | met on the schematic |
-| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.625 | dBc | cold_fast_passives | -64.393 | -56.625 | met on the schematic |
-| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.591 | dBc | cold_fast_passives | -63.925 | -56.591 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0909 | dB | fast_hot_low_supply | 0.23925 | 1.0909 | missed on the schematic |
-| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7469 | dB | cold_fast_passives | 0.94567 | 6.7469 | missed on the schematic |
-| supply power at tt within the plan's budget | at most 0.45 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
+| share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.73734 | % | fast_hot_low_supply | 0.52765 | 0.73734 | met on the schematic |
+| transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -63.034 | dBc | cold_fast_passives | -70.535 | -63.034 | met on the schematic |
+| transconductor's output conductance at n1, a side | at most 8 | 2.7451 | uS | fast_hot_low_supply | 1.3198 | 2.7451 | met on the schematic |
+| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.894 | mV | slow_cold | -1.7575 | 1.894 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.647 | dBc | cold_fast_passives | -63.984 | -56.647 | met on the schematic |
+| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.594 | dBc | cold_fast_passives | -63.542 | -56.594 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -62.962 | dBc | fast_hot_low_supply | -69.308 | -62.962 | met on the schematic |
+| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 0.74045 | dB | slow_cold | 0.47637 | 0.74045 | met on the schematic |
+| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.8095 | dB | cold_fast_passives | 1.4157 | 6.8095 | missed on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.44197 | mW | tt | 0.44197 | 0.44197 | met on the schematic |
+| phase margin of the cascode boosters' loops, the worse of the two (design review R6.2) | at least 60 | 68.019 | deg | cold_fast_passives | 68.019 | 72.148 | met on the schematic |
+| peaking of the current from a fold node into a held n1, up to 60 MHz, over its value at 10 kHz (design review R6.2) | at most 0.3 | 0.26864 | dB | cold_fast_passives | 0.15107 | 0.26864 | met on the schematic |
+| fold node less xsd at the held copy's operating point, the larger of the two | at least -5, at most 5 | -0.7899 | mV | cold_fast_passives | -0.7899 | 0.77492 | met on the schematic |
+| transconductor's input-referred offset on the core's DC load, sigma of 30 fixed-seed samples (block bench) | at most 2 | 1.6057 | mV | tt, sigma of 30 samples | 1.6057 | 1.6057 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples, within the design's budget (design review R6.1) | at most 2 | 1.8155 | mV | tt, sigma of 30 samples | 1.8155 | 1.8155 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop, within the design's budget (design review R6.1) | at least 55 | 58.511 | deg | fast_hot | 58.511 | 66.181 | met on the schematic |
 
 The rows from the sinks' room down are the project's own, beyond the
-specification. The two rows missed in this run stand in signoff/pending with
-their best figures: the model's HD3 against the transistors' (5.90 dB at
-slow_cold, 6.75 dB at cold_fast_passives and 3.07 dB at fast_hot_low_supply,
-at most 3), and the model's 30 MHz rejection against tone30 (1.05 dB at
-fast_hot and 1.09 dB at fast_hot_low_supply, at most 1), where the
-boosters' loops, not yet resized, peak the transconductor's current. The run
-gave SIGNOFF OPEN on signoff/bierot.toml, all that failed being on the
-pending list, which is not a sign-off, and SIGNOFF PASS on
-signoff/core.toml. It took 2462 s (41.0 minutes) on 8 cores and 280
-CPU-minutes (user time of the whole run).
+specification. The one row missed in this run stands in signoff/pending with
+its best figures: the model's HD3 against the transistors' (3.02 dB at tt, 6.61 dB at slow_cold, 6.81 dB at cold_fast_passives, 3.46 dB at fast_hot_low_supply,
+at most 3 dB). The run gave SIGNOFF OPEN on signoff/bierot.toml, all that
+failed being on the pending list, which is not a sign-off, and SIGNOFF PASS
+on signoff/core.toml. It took 2139 s (35.6 minutes) on 8 cores
+and 232.5 CPU-minutes (user time of the whole run).
 
 ## Two commands
 
@@ -160,10 +162,10 @@ Icarus benches (rtl/tb_seq.sv, rtl/tb_seq_reset.sv) and the kit's stock
 OpenROAD flow (flow/run.sh). The transconductor is folded, and the crossing
 ff, 85 C, 1.08 V is the project's fifth corner, fast_hot_low_supply.
 
-signoff/pending lists what is open: the model's HD3 and 30 MHz rejection
-against the transistors', and the transconductor's review items that are not
-in the design yet (the boosters' loop bench, rows and resizing, and the trim's
-cut, whose working copy cost the whole filter HD3).
+signoff/pending lists what is open: the model's HD3 against the
+transistors' at the cold corners and at fast_hot_low_supply. The
+transconductor's boosters carry their own loop bench and rows (gm_boost), and
+its offset by design has a block bench and rows (gm_offset).
 The bandwidth modes, the second-order mode and the drawing of the other
 blocks are not built yet.
 

@@ -41,15 +41,13 @@ on clk does not leave it stuck.
 
 ## Performance
 
-The table below comes from the CI run of commit 3e08748, whose circuits this page
-describes. The curves and the other figures of this section come from the CI
-run of commit da3b710, whose decks ran at trtol 7 and whose bias cell had no
-pull-ups on its mirror lines. Each is `.ci/run` in a clean clone, which runs `signoff run` whole on
-signoff/bierot.toml and signoff/core.toml. `make plots` drew the curves from
-the da3b710 run's folders and the model. "Extracted" means the whole filter with the
-drawn core extracted (capacitance only) and the other blocks as SPICE
-netlists with junction areas and estimated wire loads. "Model" means the
-z-domain model with parameters from block simulations at the same corner.
+The table and the curves below come from the CI run of commit 905a8f7, whose
+circuits this page describes: `.ci/run` in a clean clone, which runs `signoff
+run` whole on signoff/bierot.toml and signoff/core.toml. `make plots` drew the
+curves from that run's folders and the model. "Extracted" means the whole
+filter with the drawn core extracted (capacitance only) and the other blocks
+as SPICE netlists with junction areas and estimated wire loads. "Model" means
+the z-domain model with parameters from block simulations at the same corner.
 "RTL" and "flow" are the sequencer's Icarus benches and its OpenROAD flow.
 Ranges run over the five corners tt, slow_cold, fast_hot, cold_fast_passives
 (ss, -40 C, 1.08 V with fast passives) and fast_hot_low_supply (ff, 85 C,
@@ -59,44 +57,47 @@ The table is the run's spec/table.md. "Met on the schematic" means met with the 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.9404 | MHz | slow_cold | 4.9404 | 5.017 | met on the schematic |
-| rejection of a 30 MHz tone relative to the passband | at least 40 | 41.025 | dB | fast_hot | 41.025 | 44.347 | met on the schematic |
-| passband peaking, from the step response | at most 0.5 | 0.32071 | dB | cold_fast_passives | 0.2748 | 0.32071 | met on the schematic |
-| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.29495 | dB | tt sample 10 | 0.26703 | 0.29495 | met on the schematic |
-| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 3.2869 | mV | tt, sigma of 30 samples | 3.2869 | 3.2869 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
-| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.89165 | % | tt | 0.89165 | 0.89165 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic (stretch) |
-| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 148.78 | uV rms | tt | 124.69 | 154.39 | measured on the schematic (stretch) |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9341 | dB | tt | 5.9341 | 5.9341 | met on the schematic |
-| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.7304 | dB | cold_fast_passives | 4.9657 | 7.7304 | met on the schematic |
-| phase margin of the transconductor's common-mode feedback loop | at least 45 | 57.952 | deg | fast_hot | 57.952 | 70.021 | met on the schematic |
+| -3 dB frequency, from the step response, core extracted | at least 4.6, at most 5.6 | 4.8707 | MHz | slow_cold | 4.8707 | 4.9516 | met on the schematic |
+| rejection of a 30 MHz tone relative to the passband | at least 40 | 43.824 | dB | cold_fast_passives | 43.824 | 45.982 | met on the schematic |
+| passband peaking, from the step response | at most 0.5 | 0.31877 | dB | fast_hot | 0.21517 | 0.31877 | met on the schematic |
+| passband peaking under mismatch, worst of 10 fixed-seed samples | at most 0.5 | 0.27094 | dB | tt sample 10 | 0.2419 | 0.27094 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples | at most 4 | 1.8155 | mV | tt, sigma of 30 samples | 1.8155 | 1.8155 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -50 | -62.962 | dBc | fast_hot_low_supply | -69.308 | -62.962 | met on the schematic |
+| supply power with clocking, sequencer and the 10 uA reference | at most 1.1 | 0.44197 | mW | tt | 0.44197 | 0.44197 | met on the schematic |
+| model's -3 dB frequency against the extracted transistors' | at most 3 | 0.65886 | % | tt | 0.65886 | 0.65886 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model | at most -60 | -62.962 | dBc | fast_hot_low_supply | -69.308 | -62.962 | met on the schematic (stretch) |
+| input-referred noise, 10 kHz to 5 MHz, from .noise with the switches held: an estimate for a clocked circuit | no limit | 134.37 | uV rms | tt | 113.98 | 136.8 | measured on the schematic (stretch) |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 5.9006 | dB | tt | 5.9006 | 5.9006 | met on the schematic |
+| whole filter from a supply ramp, clock running: 1 MHz passband gain | at least 3, at most 9 | 7.6816 | dB | cold_fast_passives | 4.9046 | 7.6816 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop | at least 45 | 58.511 | deg | fast_hot | 58.511 | 66.181 | met on the schematic |
 | self-checking RTL bench of the sequencer against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack of the routed sequencer, slow Liberty corner, 5% derate | at least 0 | 0.3462 | ns | tt | 0.3462 | 0.3462 | met |
 | worst setup or hold slack of the routed sequencer, fast Liberty corner, 5% derate | at least 0 | 0.1118 | ns | tt | 0.1118 | 0.1118 | met |
 | routing and DRC violations left by the stock flow on the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.1778 | kT/q | cold_fast_passives | 7.1778 | 8.362 | met on the schematic |
+| sinks' lowest drain voltage, n1 CM less 0.12 V, in kT/q (design review DR1, R2.1) | at least 7 | 7.22 | kT/q | cold_fast_passives | 7.22 | 8.3949 | met on the schematic |
 | follower current source's headroom with n3 at the top of the node range, 0.38 V | at least 0.18 | 0.23451 | V | slow_cold | 0.23451 | 0.65196 | met on the schematic |
 | follower current source's margin past its own knee (98 % of its saturated line) with n3 at the top of the node range, 0.38 V | at least 0.05 | 0.083946 | V | slow_cold | 0.083946 | 0.48751 | met on the schematic |
-| share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.74824 | % | fast_hot_low_supply | 0.51331 | 0.74824 | met on the schematic |
-| transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -62.959 | dBc | cold_fast_passives | -71.229 | -62.959 | met on the schematic |
-| transconductor's output conductance at n1, a side | at most 8 | 2.7531 | uS | fast_hot_low_supply | 1.3108 | 2.7531 | met on the schematic |
-| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.6128 | mV | tt | -0.76383 | 1.6128 | met on the schematic |
-| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.625 | dBc | cold_fast_passives | -64.393 | -56.625 | met on the schematic |
-| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.591 | dBc | cold_fast_passives | -63.925 | -56.591 | met on the schematic |
-| HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -63.372 | dBc | cold_fast_passives | -69.153 | -63.372 | met on the schematic |
-| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 1.0909 | dB | fast_hot_low_supply | 0.23925 | 1.0909 | missed on the schematic |
-| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.7469 | dB | cold_fast_passives | 0.94567 | 6.7469 | missed on the schematic |
-| supply power at tt within the plan's budget | at most 0.45 | 0.42026 | mW | tt | 0.42026 | 0.42026 | met on the schematic |
+| share of the pair's signal current that the fold nodes' sinks take (design review R5.1) | at most 5 | 0.73734 | % | fast_hot_low_supply | 0.52765 | 0.73734 | met on the schematic |
+| transconductor's closed-loop HD3 over the node range, 1 MHz, 200 mVppd (design review R5.2) | at most -62 | -63.034 | dBc | cold_fast_passives | -70.535 | -63.034 | met on the schematic |
+| transconductor's output conductance at n1, a side | at most 8 | 2.7451 | uS | fast_hot_low_supply | 1.3198 | 2.7451 | met on the schematic |
+| n1 common mode less vcm_ref in the closed loop (design review R4.3) | at least -3, at most 3 | 1.894 | mV | slow_cold | -1.7575 | 1.894 | met on the schematic |
+| whole filter's HD3 on transistors, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.647 | dBc | cold_fast_passives | -63.984 | -56.647 | met on the schematic |
+| whole filter's HD3 on the ADC's held samples, 1 MHz, 200 mVppd, core extracted | at most -56 | -56.594 | dBc | cold_fast_passives | -63.542 | -56.594 | met on the schematic |
+| HD3 of a 1 MHz 200 mVppd tone, on the model, with 8 dB of margin | at most -58 | -62.962 | dBc | fast_hot_low_supply | -69.308 | -62.962 | met on the schematic |
+| model's 30 MHz rejection against the transistors' tone30, absolute difference | at most 1 | 0.74045 | dB | slow_cold | 0.47637 | 0.74045 | met on the schematic |
+| model's HD3 against the transistors' continuous output (hd3_transistors), absolute difference | at most 3 | 6.8095 | dB | cold_fast_passives | 1.4157 | 6.8095 | missed on the schematic |
+| supply power at tt within the plan's budget | at most 0.45 | 0.44197 | mW | tt | 0.44197 | 0.44197 | met on the schematic |
+| phase margin of the cascode boosters' loops, the worse of the two (design review R6.2) | at least 60 | 68.019 | deg | cold_fast_passives | 68.019 | 72.148 | met on the schematic |
+| peaking of the current from a fold node into a held n1, up to 60 MHz, over its value at 10 kHz (design review R6.2) | at most 0.3 | 0.26864 | dB | cold_fast_passives | 0.15107 | 0.26864 | met on the schematic |
+| fold node less xsd at the held copy's operating point, the larger of the two | at least -5, at most 5 | -0.7899 | mV | cold_fast_passives | -0.7899 | 0.77492 | met on the schematic |
+| transconductor's input-referred offset on the core's DC load, sigma of 30 fixed-seed samples (block bench) | at most 2 | 1.6057 | mV | tt, sigma of 30 samples | 1.6057 | 1.6057 | met on the schematic |
+| input-referred offset, untrimmed, sigma of 30 fixed-seed samples, within the design's budget (design review R6.1) | at most 2 | 1.8155 | mV | tt, sigma of 30 samples | 1.8155 | 1.8155 | met on the schematic |
+| phase margin of the transconductor's common-mode feedback loop, within the design's budget (design review R6.1) | at least 55 | 58.511 | deg | fast_hot | 58.511 | 66.181 | met on the schematic |
 
 The rows from the sinks' room down are the project's own, beyond the
-specification. The rows missed in this run stand in signoff/pending with
-their best figures. The offset's 30 samples read 3.29 mV here against 2.78 mV
-in the run of da3b710: the two devices added to the bias cell, which the decks
-instance first, move every later device's mismatch draw, so the seeds draw
-other samples (not checked further).
+specification. The row missed in this run stands in signoff/pending with its
+best figures.
 
 ## Curves
 
@@ -139,17 +140,17 @@ bench of the performance section's run:
 
 | corner | rejection, transistors (dB) | rejection, model (dB) | HD3, transistors' output (dBc) | HD3, held samples (dBc) | HD3, model (dBc) |
 |---|---|---|---|---|---|
-| tt | 42.86 | 42.16 | -64.44 | -64.05 | -66.88 |
-| slow_cold | 44.34 | 43.86 | -63.37 | -63.24 | -69.15 |
-| fast_hot | 41.03 | 39.98 | -62.97 | -62.61 | -64.06 |
-| cold_fast_passives | 42.33 | 42.09 | -56.60 | -56.60 | -63.37 |
-| fast_hot_low_supply | 41.06 | 39.98 | -60.30 | -60.21 | -63.47 |
+| tt | 45.13 | 44.44 | -63.98 | -63.54 | -67.01 |
+| slow_cold | 45.98 | 45.24 | -62.70 | -62.55 | -69.31 |
+| fast_hot | 44.65 | 43.94 | -62.06 | -61.79 | -63.47 |
+| cold_fast_passives | 43.82 | 43.35 | -56.65 | -56.59 | -63.46 |
+| fast_hot_low_supply | 44.73 | 44.00 | -59.50 | -59.48 | -62.96 |
 
-The model's rejection follows the transistors' within 1.09 dB. Its HD3
-follows the transistors' continuous output within 2.4 dB where its row
-holds, and misses by 5.79 dB at slow_cold, 6.77 dB at cold_fast_passives, 3.16 dB at fast_hot_low_supply. At the cold corners the transconductor's
-dynamic response to the 160 MHz node steps adds distortion that its DC curves
-cannot carry (notes/model-hd3-cold-corners.md).
+The model's rejection follows the transistors' within 0.74 dB. Its HD3
+follows the transistors' continuous output within 1.4 dB where its row
+holds, and misses by 3.02 dB at tt, 6.61 dB at slow_cold, 6.81 dB at cold_fast_passives, 3.46 dB at fast_hot_low_supply. At the cold corners
+the transconductor's dynamic response to the 160 MHz node steps adds
+distortion that its DC curves cannot carry (notes/model-hd3-cold-corners.md).
 That gap is open (signoff/pending). HD3 is worst at cold_fast_passives, where
 the node swing is widest and the switches' resistance highest.
 
@@ -160,17 +161,17 @@ opens, and the bias cell cuts its branches and pulls the gate lines of the
 transconductor's and the follower's PMOS mirrors to vdd. The 10 uA reference
 keeps flowing into iref, and the clock buffer ahead of the clock gate keeps
 toggling while clk runs. In a transient with the clock running (`signoff sim
-signoff/bierot.toml pd_current --samples 0`, schematic blocks with the drawn
-core extracted), the supply draws the following besides the 10 uA reference,
+signoff/bierot.toml pd_current --samples 0` on commit 905a8f7, schematic
+blocks with the drawn core extracted), the supply draws the following besides the 10 uA reference,
 averaged over 400 to 600 ns after pd:
 
 | corner | running (uA) | power-down (uA) |
 |---|---|---|
-| tt | 340 | 5.8 |
-| slow_cold | 326 | 5.1 |
-| fast_hot | 359 | 7.4 |
-| cold_fast_passives | 325 | 5.1 |
-| fast_hot_low_supply | 337 | 6.0 |
+| tt | 358 | 5.9 |
+| slow_cold | 336 | 5.2 |
+| fast_hot | 383 | 7.6 |
+| cold_fast_passives | 336 | 5.1 |
+| fast_hot_low_supply | 356 | 6.2 |
 
 Without the pull-ups on the mirror lines the figure at tt was 11.6 uA, since
 the lines rose only as fast as the diodes' falling current charged them
@@ -186,14 +187,16 @@ transconductor's own output conductance takes, times the follower's gain
 cmim rotating capacitors. With fast passives at -40 C (cold_fast_passives)
 Gm is 14 % higher and Cr 8 % lower than at tt, so the gain is 1.8 dB higher.
 At slow_cold Cr is 8 % higher and Gm 4 % lower, so the gain is 1.0 dB lower.
+The table comes from the performance section's run (model bench and function
+bench of each corner).
 
 | corner | Gm (uS, model bench) | Cr (fF, model bench) | gain (dB, function bench) |
 |---|---|---|---|
-| tt | 70.8 | 216 | 5.9 |
-| slow_cold | 68.1 | 234 | 4.9 |
-| fast_hot | 74.5 | 197 | 7.0 |
-| cold_fast_passives | 80.6 | 198 | 7.7 |
-| fast_hot_low_supply | 73.9 | 198 | 6.9 |
+| tt | 70.6 | 216 | 5.9 |
+| slow_cold | 67.7 | 234 | 4.9 |
+| fast_hot | 74.3 | 197 | 7.0 |
+| cold_fast_passives | 80.2 | 198 | 7.7 |
+| fast_hot_low_supply | 73.6 | 198 | 6.9 |
 
 ## The folded transconductor
 
@@ -231,52 +234,123 @@ boosters and the PMOS sources add noise at n1, and the sources' and trim
 pair's mismatch adds offset: both are the price of the headroom and the
 linearity.
 
-Each booster and its cascode form a feedback loop of their own. The design
-review measured their phase margin on the transconductor's held copy at 14
-to 21 degrees at tt, fast_hot and fast_hot_low_supply, with the current from
-the fold node to n1 peaking by up to 7.4 dB near 40 MHz. The boosters are not
-resized yet (signoff/pending). The peaking shows in the transconductor's
-response against frequency, which the model now takes: Gm rises by 2.7 to
-10.8 dB over its low-frequency value at 40 to 60 MHz over the corners (the
-model bench's held copy, notes/model-gm-frequency.md), and it costs the
-filter 30 MHz rejection at the hot corners.
+Each booster and its cascode form a feedback loop of their own, which the
+fold node's capacitance and the input pair's charge feed-through make hard to
+hold. The boosters carry 10 uA each with a 60u/1u PMOS input pair, and a
+250 fF capacitor in series with 22 kOhm from each booster's output sets the
+loop's crossing at 22 to 40 MHz. Their loops keep at least 68 degrees of
+margin, and the current from a fold node into n1 peaks by at most 0.27 dB up
+to 60 MHz (see the figures below). The boosters' speed sets the whole
+filter's HD3 at cold_fast_passives, and the transfer's peaking there bounds
+that speed (notes/gm-booster-loop.md).
 
-### Transconductor and bias cell
+### Transconductor pins
 
-The transconductor's Gm is 1/(n RS + 2/gm) a side, where RS is the 10.4 kOhm
-rppd degeneration and gm the input pair's. RS makes up most of 1/Gm, so Gm
-follows rppd. The block draws 165 uA: 10 uA in its bias diode, 37.5 uA in each
-tail, 17.5 uA in each PMOS source, 5 uA in each booster, 10 uA in the sink
-reference, 2.5 uA in each cascode bias and 20 uA in the CMFB. Its PMOS mirror
-unit is w=4.8u l=2u at 2.5 uA, its sink unit w=11u l=4u at 2.5 uA.
+| pin | function |
+|---|---|
+| vdd, vss | supply |
+| inp, inn | differential input, through the input RC pole |
+| ib | the PMOS mirror's diode, fed 10 uA by the bias cell (ib_gm) |
+| vcm_ref | reference for the n1 common mode, from the bias cell |
+| n1p, n1n | outputs into the first history nodes; n1p rises with inp |
+| cmo | the CMFB amplifier's output |
+| cmi | the trim pair's gates |
+| bop, bon | the boosters' outputs |
+| gkp, gkn | the NMOS cascodes' gates |
 
-| corner | Gm (uS) | closed-loop HD3, 200 mVppd (dBc) | output conductance (uS, a side) |
-|---|---|---|---|
-| tt | 70.8 | -67.9 | 1.83 |
-| slow_cold | 68.1 | -71.2 | 1.31 |
-| fast_hot | 74.5 | -64.9 | 2.74 |
-| cold_fast_passives | 80.6 | -63.0 | 2.08 |
-| fast_hot_low_supply | 73.9 | -64.4 | 2.75 |
+The top ties cmo to cmi, bop to gkp and bon to gkn. A bench breaks the CMFB
+loop between cmo and cmi, and the boosters' loops between their outputs and
+the cascodes' gates.
 
-These come from `signoff sim signoff/bierot.toml gm_dr1 gm_cmfb bias_dc
-pd_current cmfb noise --corner
+The PMOS mirror unit is 4.8u/2u at 2.5 uA (9.6u/4u where a mirror is long),
+and the sink unit 11u/4u at 2.5 uA. The block draws:
+
+| branch | current (uA) |
+|---|---|
+| mirror diode ib | 10 |
+| tails | 2 x 37.5 |
+| PMOS sources | 2 x 17.5 |
+| boosters | 2 x 10 |
+| sink reference | 15 |
+| cascode biases (ncas, pcas) | 2.5 + 5 |
+| CMFB amplifier | 20 |
+| total | 182.5 |
+
+Each fold node carries 55 uA. 19 sink units (47.5 uA) are a fixed mirror
+outside the CMFB loop, so the fold nodes' level is set at once after a
+supply ramp, and the trim pair takes the rest, about 6 uA. The CMFB's loop
+gain comes from its amplifier, not from the trim pair's ratio, because a
+large trim pair set most of the offset.
+
+After a supply ramp the sinks' gate line sref (about 10 pF) would charge
+from its 15 uA alone. While the sinks are still off, the fold nodes rise
+toward vdd, and a small NMOS follower from each fold node charges sref.
+Once the sinks conduct, the fold nodes sit under sref and the followers are
+off. The output comes up about 200 ns after the supply ramp starts at tt, and
+about 300 ns after it at slow_cold and cold_fast_passives, where the n1
+common mode's slew sets the time (notes/gm-startup-cold.md).
+
+### Transconductor figures
+
+Schematic of the bias cell and transconductor: `signoff sim
+signoff/bierot.toml gm_cmfb bias_dc pd_current gm_dr1 gm_boost --corner
 tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0` on
-the schematic blocks with the drawn core extracted, on the circuits of this
-release. Over the same runs the sinks take 0.51 to 0.75 % of the signal
-current, n1's common mode lies within 1.7 mV of vcm_ref and the CMFB's margin
-is 58 to 70 degrees. notes/crossings.md gives the figures at the crossings of
-the supply, temperature and passives ranges.
+the circuits of this release (commit 905a8f7). The clocked CMFB margin
+(cmfb) and the noise estimate (noise, .noise with the switches held) come
+from the CI run of 905a8f7.
 
-The bias cell takes the 10 uA at iref into a cascoded NMOS reference and
-mirrors it, with no self-biasing and so no start-up state. It sinks 10 uA from
-the transconductor's PMOS diode (ib_gm) and 10 uA from the follower's (ib_fol),
-and draws 34 uA in all, iref included. vcm_ref, the common mode that the CMFB
-holds n1 on, is a constant part from a mirrored current in rppd plus two
-weak-inversion stages that add kT/q ln N each, so that the sinks keep their
-room as the temperature rises. It reads 0.325, 0.287, 0.362, 0.263 and 0.355 V at tt,
-slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply (bias_dc, the
-same runs). With pd high every branch is off, the
-reference current is dumped to vss and vcm_ref is pulled to vss.
+| figure | tt | slow_cold | fast_hot | cold_fast_passives | fast_hot_low_supply |
+|---|---|---|---|---|---|
+| Gm (uS) | 70.6 | 67.7 | 74.3 | 80.2 | 73.6 |
+| output conductance, a side (uS) | 1.82 | 1.32 | 2.73 | 2.09 | 2.75 |
+| fold share (%) | 0.53 | 0.56 | 0.67 | 0.57 | 0.74 |
+| closed-loop HD3, 200 mVppd (dBc) | -67.17 | -70.53 | -63.56 | -63.03 | -63.20 |
+| n1 CM less vcm_ref (mV) | 0.76 | 1.89 | -1.76 | 1.77 | -0.56 |
+| sinks' least drain voltage (kT/q) | 7.97 | 8.39 | 7.80 | 7.22 | 7.58 |
+| supply current (uA) | 182.8 | 180.7 | 183.9 | 180.8 | 182.5 |
+| CMFB margin, held copy (deg) | 63.1 | 64.7 | 59.7 | 62.4 | 59.7 |
+| CMFB margin, clocked core (deg) | 63.3 | 66.2 | 58.5 | 61.3 | 58.5 |
+| booster margin (deg) | 72.0 | 72.1 | 68.5 | 68.0 | 68.9 |
+| booster crossing (MHz) | 29.1 | 40.4 | 22.5 | 37.4 | 22.2 |
+| fold-to-n1 peaking (dB) | 0.151 | 0.220 | 0.203 | 0.269 | 0.195 |
+| fold node less xsd (mV) | -0.13 | -0.77 | 0.70 | -0.79 | 0.77 |
+| noise estimate (uV rms) | 134.4 | 135.2 | 135.8 | 114.0 | 136.8 |
+
+gm_dr1 loads n1 with the core's DC equivalent (31.25 kOhm across, 2.5 pF a
+side) and takes HD3 over the node range. gm_boost holds n1 at the closed
+loop's operating point and breaks each booster's loop at its output. cmfb
+breaks the CMFB loop in the clocked filter. notes/crossings.md gives the
+figures of the earlier transconductor at the crossings of the supply,
+temperature and passives ranges; they were not run on these sizes.
+
+The offset over the 30 fixed seeds at tt is 1.61 mV of sigma for the
+whole transconductor on the core's DC load (gm_offset, in the CI run of
+905a8f7). For one bandwidth slice it is 2.21 mV (`signoff sim signoff/bierot.toml
+gm_slice_offset --corner tt --samples 30` on commit 905a8f7). That figure is
+an estimate for the bandwidth modes, and no row stands on it yet.
+
+### Bias cell
+
+The bias cell takes iref in a cascoded NMOS reference and mirrors it. It has
+no self-biasing loop, so it needs no start-up circuit of its own. A small
+detector and a PMOS follower bring the transconductor's gate line ib_gm down
+from vdd after a supply ramp, and let go once the mirrors on it conduct.
+
+| pin | function |
+|---|---|
+| iref | 10 uA into the pin, from a source on vdd |
+| pd | high: every branch off, iref dumped to vss, vcm_ref pulled to vss, ib_gm and ib_fol pulled to vdd |
+| ib_gm | sinks 10 uA from the transconductor's PMOS diode |
+| ib_fol | sinks 10 uA from the follower's PMOS diode |
+| vcm_ref | the n1 common mode's reference, at least 0.12 V + 7.1 kT/q at every corner; it drives one gate |
+
+vcm_ref is a constant part, a mirrored 1 uA in 133 kOhm of rppd, plus two
+stacked weak-inversion source-follower stages, each adding UT ln 16, so that
+the sinks keep their room as the temperature rises. The cell draws 34.5 uA
+in operation: iref, the two 10 uA outputs and 4.5 uA in its own branches.
+bias_dc (the same runs) reads vcm_ref 0.325, 0.287, 0.362, 0.263 and
+0.355 V at tt, slow_cold, fast_hot, cold_fast_passives and
+fast_hot_low_supply.
 
 ## Sampling the output
 
@@ -288,13 +362,12 @@ not yet moved.
 
 The figures in this section come from two runs at the five corners. The
 function bench ran the whole filter with the drawn core extracted and the
-other blocks as schematics (`signoff sim signoff/bierot.toml function
---corner cold_fast_passives,slow_cold,tt,fast_hot,fast_hot_low_supply
---samples 0 -j 2 --out build/sampler/fn2`). The sampler bench
+other blocks as schematics, in the CI run of 905a8f7. The sampler bench
 (benches/blocks/sampler.sp) ran the follower and the testbench's sampler as
 schematics (`signoff sim signoff/bierot.toml sampler --corner
 tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0 -j 1
---out build/sampler/blk_final3`).
+--out build/sampler/blk_final3`), an earlier run that was not repeated on
+this commit.
 
 ### Output range
 
@@ -304,14 +377,14 @@ read:
 
 | corner | common mode (V) | lowest output (V) | highest output (V) |
 |---|---|---|---|
-| tt | 0.709 | 0.566 | 0.811 |
-| slow_cold | 0.753 | 0.629 | 0.844 |
-| fast_hot | 0.650 | 0.492 | 0.767 |
-| cold_fast_passives | 0.730 | 0.575 | 0.854 |
-| fast_hot_low_supply | 0.643 | 0.494 | 0.758 |
+| tt | 0.708 | 0.567 | 0.809 |
+| slow_cold | 0.754 | 0.632 | 0.845 |
+| fast_hot | 0.649 | 0.495 | 0.765 |
+| cold_fast_passives | 0.731 | 0.577 | 0.854 |
+| fast_hot_low_supply | 0.642 | 0.495 | 0.756 |
 
-Over every corner the outputs stay between 0.49 V and 0.86 V, and their
-common mode between 0.64 V and 0.76 V. The ADC's input must accept this range
+Over every corner the outputs stay between 0.49 V and 0.85 V, and their
+common mode between 0.64 V and 0.75 V. The ADC's input must accept this range
 at every supply from 1.08 V.
 
 ### The ADC's input switch
@@ -365,24 +438,22 @@ their HD3 by a DFT over the frames. The continuous HD3 is read on the outputs
 themselves. It also reads the held sample's error against the step's settled
 value for every place of the hold edge (rms, the testbench's sampler
 included). The step's time leaves out the clock period in which the sampler
-starts to track, whose kick is steeper than the step. These columns come from
-the post script run again on the same data, after that change (`python3
-benches/function_post.py --data function.dat --window 0.8e-6 1.8e-6 --freq 1e6
---track 0.5e-9 13.0e-9` with SIGNOFF_DIR set to each corner's run folder):
+starts to track, whose kick is steeper than the step. The columns are the
+function bench's own figures in that run:
 
 | corner | HD3, held (dBc) | HD3, continuous (dBc) | step after clk's rising edge (ns) | error, hold at 0 ns (mV) | at 0.5 ns (mV) | at 1 ns (mV) | at 2 ns (mV) | at 6 ns (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -64.1 | -64.4 | 1.24 | 0.09 | 0.02 | 0.23 | 3.70 | 0.15 |
-| slow_cold | -63.2 | -63.4 | 1.99 | 0.22 | 0.07 | 0.09 | 4.89 | 0.31 |
-| fast_hot | -62.6 | -63.0 | 0.89 | 0.06 | 0.04 | 6.07 | 3.44 | 0.12 |
-| cold_fast_passives | -56.6 | -56.6 | 1.94 | 0.23 | 0.07 | 0.11 | 6.54 | 0.33 |
-| fast_hot_low_supply | -60.2 | -60.3 | 1.24 | 0.13 | 0.01 | 0.27 | 4.31 | 0.21 |
+| tt | -63.5 | -64.0 | 1.26 | 0.09 | 0.02 | 0.23 | 3.72 | 0.15 |
+| slow_cold | -62.5 | -62.7 | 2.01 | 0.22 | 0.07 | 0.09 | 0.45 | 0.31 |
+| fast_hot | -61.8 | -62.1 | 0.91 | 0.06 | 0.04 | 6.13 | 3.45 | 0.12 |
+| cold_fast_passives | -56.6 | -56.6 | 1.99 | 0.23 | 0.07 | 0.11 | 6.58 | 0.33 |
+| fast_hot_low_supply | -59.5 | -59.5 | 1.26 | 0.13 | 0.01 | 0.27 | 4.33 | 0.21 |
 
-The held samples follow the continuous output within 0.4 dB at every corner.
+The held samples follow the continuous output within 0.5 dB at every corner.
 Both are worst at cold_fast_passives, 0.6 dB inside the -56 dBc limit. A hold
 edge later than 0.8 ns after the rising edge can fall into a step at fast_hot,
-where the error reaches 6.1 mV, and at 2 ns it is 3.4 to 6.5 mV at every
-corner. For scale, the output swings about 200 mV peak, differential, at tt.
+where the error reaches 6.1 mV, and at 2 ns it is 3.5 to 6.6 mV at every
+corner but slow_cold, whose step comes at 2.0 ns. For scale, the output swings about 200 mV peak, differential, at tt.
 
 ## Changes from the ideal architecture
 

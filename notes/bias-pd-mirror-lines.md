@@ -32,5 +32,8 @@ decays with sref. bias_dc is unchanged apart from icell_pd_ua (0.002 uA at tt,
 0.05 uA at fast_hot).
 
 Landed. The pd_current figures above were run on the boosters' first sizes
-(80u/1u inputs) and were not run again on the final ones, which add no device
-on ib_gm's line beyond those.
+(80u/1u inputs). On the final sizes with the start-up followers, `signoff sim
+signoff/bierot.toml pd_current --corner
+tt,slow_cold,fast_hot,cold_fast_passives,fast_hot_low_supply --samples 0`
+(schematic blocks, core extracted, commit 905a8f7) reads idd_pd_ua 5.94,
+5.21, 7.58, 5.14 and 6.16 uA, and the running current 358.5 uA at tt.

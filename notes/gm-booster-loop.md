@@ -105,7 +105,20 @@ hd3_transistors holds at cold_fast_passives by 0.14 dB only, short of the
 0.5 dB aimed at. Rejection rose by 2 to 3.7 dB where it was read, above the
 43 dB aim. At slow_cold and cold_fast_passives tone30_post.py refused the
 output tone as not steady over 600-1200 ns (halves differ by 31.6 % and
-16.9 %), so rejection_30mhz has no figure there (signoff/pending). Power at
+16.9 %), so rejection_30mhz had no figure there (mended below). Power at
 tt is 0.442 mW against the 0.45 mW budget, so the boosters cannot take more
 current. The model bench, the agreement bench, peaking_mismatch and the
 fault runs were not run on the final sizes.
+
+## Landed, with the start-up mended
+
+The late start at the two cold corners came from the sinks' gate line, which
+charged from its bias current alone. Fold-node followers onto sref mend it
+(notes/gm-startup-cold.md), and the boosters landed with them. In the
+clean-clone CI run of 905a8f7 (schematic blocks, core extracted), tone30 reads
+43.82 to 45.98 dB over the five corners, and rejection_agreement 0.69, 0.74, 0.71, 0.48, 0.73 dB at tt,
+slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply. The whole
+filter's HD3 on transistors is -63.98 to -56.65 dBc, and on the held samples -63.54, -62.55, -61.79, -56.59, -59.48 dBc
+at those corners. Most of what the table above lost was the start-up's tail
+in the function bench's window. The boosters' rows read 68.0 to 72.1 degrees of margin and
+0.15 to 0.27 dB of peaking.

@@ -27,4 +27,6 @@ that the larger boosters bought.
 
 Since then the model bench takes that Gm against frequency, and the model's
 rejection falls to the transistors' within about 1 dB
-(notes/model-gm-frequency.md); the boosters are not resized yet.
+(notes/model-gm-frequency.md). The boosters were resized later
+(notes/gm-booster-loop.md), and tone30 then read 43.82 to 45.98 dB over the five
+corners in the clean-clone CI run of 905a8f7.

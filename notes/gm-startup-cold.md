@@ -55,3 +55,10 @@ only the bias cell's start-up devices changed:
   CMFB at its rail sets that time, not ib_gm.
 - MKK with its bulk on its source and l=0.13u pulled ib_gm 10 mV under its
   level at tt. It did no better at the cold corners.
+
+After, in the clean-clone CI run of 905a8f7 (schematic blocks, core
+extracted): tone30 reads 45.98 and 43.82 dB at slow_cold and
+cold_fast_passives, and function's HD3 -62.70 and -56.65 dBc there.
+peaking_mismatch has a figure for all 10 samples (0.271 dB worst). At tt the
+output comes up about 200 ns after the supply ramp starts; at the two cold
+corners, about 300 ns after it.

@@ -136,5 +136,12 @@ On the final sizes, schematic: `signoff sim signoff/bierot.toml gm_offset
 the 30 fixed seeds (offset_sigma_design, at most 2 mV). Samples 1 to 12 ran in
 `signoff sim signoff/bierot.toml offset --corner tt --samples 30 -j 2`, which
 was stopped for time, and samples 13 to 30 were the same run folder's deck
-with only the seed changed, run by plain ngspice. A single signoff run of the
-row is still to be made.
+with only the seed changed, run by plain ngspice.
+
+With the start-up followers of notes/gm-startup-cold.md, which come before
+the sinks in circuits/gm.spice and so move the later devices' mismatch draws,
+the clean-clone CI run of 905a8f7 reads gm_offset_sigma 1.61 mV and
+offset_sigma_design 1.82 mV (30 fixed seeds at tt, one signoff run of
+each row). The followers carry no current in operation. The CI run of
+e090389, with an NMOS pull-down in the bias cell as well, read 1.89 and
+1.94 mV.

@@ -83,3 +83,47 @@ core extracted; model from the same corner's block simulations):
 The row hd3_agreement (at most 3 dB) is met when hot and missed at the two
 cold corners. The paired bench's transistor figures equal the function deck
 bench's to the last digit at slow_cold.
+
+## Attempts on the folded transconductor with the boosters
+
+Figures of the CI run of e090389 (schematic blocks, core extracted): the
+transistors read -64.31, -62.83, -62.16, -56.76 and -59.75 dBc at tt,
+slow_cold, fast_hot, cold_fast_passives and fast_hot_low_supply, and the model
+-67.01, -69.31, -63.52, -63.46 and -63.00 dBc.
+
+1. The n1 common mode raised by 30 mV (a circuit probe, not a model term).
+   The function deck of cold_fast_passives was rerun by plain ngspice with
+   the CMFB's reference at vcm_ref + 30 mV, so that the cascodes keep 30 mV
+   more at the bottom of the swing. It read -56.97 dBc against -56.76, so the
+   cascodes' room alone does not set the transistors' HD3 there.
+2. Ideal boosters (a circuit probe). Each booster was replaced by a
+   behavioural source of gain 300 from the fold node less xsd onto the
+   cascode's gate. The whole filter did not start: the fold nodes fell under
+   xsd during the supply ramp, the source held the cascodes off, and n1 went
+   to vdd. No figure.
+3. The transconductor's output capacitance against node voltage (a model
+   term, tried on a scratch copy of the model). The model takes n1's
+   capacitance c1_f at the common mode. But each side's output capacitance
+   rises at the bottom of the swing, where its cascode nears its knee.
+   gm_dr1's held copy was rerun by plain ngspice at each corner, with an AC
+   point at 1 MHz for each held node difference (fF, n1p's side; vd is the
+   node difference):
+
+   | vd (V) | tt | slow_cold | fast_hot | cold_fast_passives | fast_hot_low_supply |
+   |---|---|---|---|---|---|
+   | 0 | 237.3 | 249.0 | 232.8 | 223.1 | 235.8 |
+   | -0.08 | 239.2 | 250.4 | 235.6 | 224.4 | 238.6 |
+   | -0.16 | 242.5 | 252.2 | 240.0 | 228.9 | 243.5 |
+   | -0.24 | 256.7 | 264.4 | 252.9 | 277.6 | 259.9 |
+
+   With that extra capacitance on each n1 node (in the integration over the
+   phase and in the charge sharing, each as a charge integral against the
+   side's voltage), the scratch model read -66.72, -69.77, -63.55, -59.27
+   and -63.02 dBc at the five corners. The gaps would be 2.41, 6.94, 1.39,
+   2.51 and 3.26 dB, against 2.70, 6.48, 1.36, 6.70 and 3.24. The term
+   explains most of the gap at cold_fast_passives, but nothing at slow_cold
+   or fast_hot_low_supply, where the row would still miss.
+   Not in the model yet. It needs the model bench to sweep the capacitance,
+   the parameter file to carry it, and tests. It would also take the model's
+   HD3 at cold_fast_passives to -59.3 dBc, which misses the stretch row
+   hd3_stretch (at most -60 dBc).
