@@ -113,6 +113,9 @@ On a fresh machine, from this folder:
 
 Both install the Python packages the project imports (`make deps`,
 requirements.txt), synthesise the sequencer and draw the core first. `make
+sim` exits non-zero when a row it runs is missed: at present
+hd3_agreement, 3.02 dB at tt against at most 3 (signoff/pending), so the
+function bench fails it while every other bench passes. `make
 signoff` runs the whole sign-off of the filter; `make layout` draws the core
 (build/gds/bierot_core.gds) and `make layout-png` its picture; `make blocks`
 runs each block's own bench at tt; `make crossings` the blocks' benches, the
