@@ -291,8 +291,10 @@ bench without mismatch.
      - major
      - Belongs to the bandwidth modes, not built yet. At the one rate built,
        the fold-node followers onto sref charge that line after a supply
-       ramp; the output comes up about 200 ns after the ramp starts at tt and
-       300 ns at the cold corners (notes/gm-startup-cold.md).
+       ramp; with the 10 uA reference flowing from the ramp's start, the
+       output comes up about 200 ns after it at tt and 300 ns at the cold
+       corners (notes/gm-startup-cold.md). With a reference that rises with
+       the supply, it comes up later.
      - None yet: the bw 10 deck comes with the bandwidth modes.
    * - R6.5 No circuit fault moves a figure of the model
      - The degeneration fault stopped the model bench at slow_cold, where the

@@ -286,9 +286,12 @@ After a supply ramp the sinks' gate line sref (about 10 pF) would charge
 from its 15 uA alone. While the sinks are still off, the fold nodes rise
 toward vdd, and a small NMOS follower from each fold node charges sref.
 Once the sinks conduct, the fold nodes sit under sref and the followers are
-off. The output comes up about 200 ns after the supply ramp starts at tt, and
-about 300 ns after it at slow_cold and cold_fast_passives, where the n1
-common mode's slew sets the time (notes/gm-startup-cold.md).
+off. With the 10 uA reference already flowing when the supply ramp starts,
+as in the benches, the output comes up about 200 ns after the ramp starts at
+tt, and about 300 ns after it at slow_cold and cold_fast_passives, where the
+n1 common mode's slew sets the time (notes/gm-startup-cold.md). A reference
+that rises with the supply must first charge the reference's gate line
+(iref), and the output then comes up later.
 
 ### Transconductor figures
 
