@@ -293,7 +293,8 @@ bench without mismatch.
        the fold-node followers onto sref charge that line after a supply
        ramp; with the 10 uA reference flowing from the ramp's start, the
        output comes up about 200 ns after it at tt and 300 ns at the cold
-       corners (notes/gm-startup-cold.md). With a reference that rises with
+       corners (CI run of 905a8f7, schematic blocks with the core extracted;
+       notes/gm-startup-cold.md). With a reference that rises with
        the supply, it comes up later.
      - None yet: the bw 10 deck comes with the bandwidth modes.
    * - R6.5 No circuit fault moves a figure of the model

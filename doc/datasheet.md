@@ -289,7 +289,8 @@ Once the sinks conduct, the fold nodes sit under sref and the followers are
 off. With the 10 uA reference already flowing when the supply ramp starts,
 as in the benches, the output comes up about 200 ns after the ramp starts at
 tt, and about 300 ns after it at slow_cold and cold_fast_passives, where the
-n1 common mode's slew sets the time (notes/gm-startup-cold.md). A reference
+n1 common mode's slew sets the time (CI run of 905a8f7, schematic blocks
+with the core extracted; notes/gm-startup-cold.md). A reference
 that rises with the supply must first charge the reference's gate line
 (iref), and the output then comes up later.
 
